@@ -1,0 +1,53 @@
+# patrol-rail make targets
+
+RTL := rtl/controller_pkg.sv rtl/controller.sv
+COSIM := rtl/controller_cosim.sv
+RTL_TESTS := reset_tb controller_tb
+CONTROLLER_DIR := build/controller
+
+# port order that cells/controller.sp expects from vlnggen
+COSIM_PORTS := VL_DATA(,pins_in,30,0) VL_DATA(,pins_out0,27,0) VL_DATA(,pins_out1,27,0) \
+	VL_DATA(,pins_out2,27,0) VL_DATA(,pins_out3,27,0) VL_DATA(,pins_out4,24,0)
+
+.PHONY: controller controller-smoke rtl-test rtl-lint
+
+controller: $(CONTROLLER_DIR)/controller.so
+
+# vlnggen names its output after the first .v file, so the wrapper is copied as controller.v
+$(CONTROLLER_DIR)/controller.so: $(RTL) $(COSIM)
+	rm -rf $(CONTROLLER_DIR)
+	mkdir -p $(CONTROLLER_DIR)
+	cp $(RTL) $(CONTROLLER_DIR)/
+	cp $(COSIM) $(CONTROLLER_DIR)/controller.v
+	cd $(CONTROLLER_DIR) && ngspice vlnggen -- --top-module controller_cosim \
+		controller_pkg.sv controller.sv controller.v < /dev/null
+	test -f $@
+	@ports="$$(cat $(CONTROLLER_DIR)/controller_obj_dir/inputs.h $(CONTROLLER_DIR)/controller_obj_dir/outputs.h \
+		| grep VL_DATA | tr '\n' ' ')"; \
+	if [ "$$ports" != "$(strip $(COSIM_PORTS)) " ]; then \
+		echo "controller: vlnggen port order changed: $$ports"; rm -f $@; exit 1; \
+	fi; \
+	echo "controller: port order checked"
+
+controller-smoke: controller
+	rm -rf $(CONTROLLER_DIR)/smoke
+	mkdir -p $(CONTROLLER_DIR)/smoke/cells $(CONTROLLER_DIR)/smoke/tests/rtl
+	sed 's|\$$ROOT|$(CURDIR)|g' cells/controller.sp > $(CONTROLLER_DIR)/smoke/cells/controller.sp
+	cp tests/rtl/controller_smoke.sp $(CONTROLLER_DIR)/smoke/tests/rtl/
+	cd $(CONTROLLER_DIR)/smoke/tests/rtl && ngspice -b controller_smoke.sp > controller_smoke.log 2>&1 || true
+	grep -E '^[a-z0-9_]+ += ' $(CONTROLLER_DIR)/smoke/tests/rtl/controller_smoke.log
+	grep -q '^failures = 0$$' $(CONTROLLER_DIR)/smoke/tests/rtl/controller_smoke.log
+
+rtl-test:
+	mkdir -p build/rtl
+	@status=0; \
+	for test in $(RTL_TESTS); do \
+		echo "rtl-test: $$test"; \
+		iverilog -g2012 -o build/rtl/$$test.vvp $(RTL) tests/rtl/$$test.sv \
+			&& vvp -n build/rtl/$$test.vvp || status=1; \
+	done; \
+	exit $$status
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module controller_cosim $(RTL) $(COSIM)
+	yosys -q -p "read_slang --top controller $(RTL) $(COSIM); synth -top controller; check -assert"
