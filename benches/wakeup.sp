@@ -1,0 +1,21 @@
+wakeup: power-down for 500 ns, then enable into 200 Ohm
+.include regulator.sp
+
+.param start = 5
+
+* enable at 500 ns
+ven en_source 0 pwl(0 0 500n 0 500.1n {vdd})
+
+* 200 Ohm draws 5 mA at 1.0 V
+vload_sense vout load 0
+rload load 0 200
+
+.tran 1n 2.2u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata wakeup.txt v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) v(en)
+rusage totaltime
+.endc
