@@ -6,9 +6,9 @@ from measure import NotSettled, droop, overshoot, plateau_mean, recovery_band, r
 from measure.events import clocks_to_lock
 
 # step times and run end, from benches/load_step.sp
-FIRST_STEP = 2.085e-6
-SECOND_STEP = 3.685e-6
-END = 5.3e-6
+FIRST_STEP = 1.605e-6
+SECOND_STEP = 2.905e-6
+END = 4.2e-6
 MEAN_WINDOW = 300e-9
 
 
@@ -19,6 +19,7 @@ def main():
 
     # the step to i_high and the return to i_low
     steps = [(FIRST_STEP + phase, SECOND_STEP + phase, high), (SECOND_STEP + phase, END, low)]
+    first_mean = plateau_mean(time, vout, steps[0][0] - MEAN_WINDOW, steps[0][0])
     droops, overshoots, recoveries = [], [], []
     for index, (start, stop, final_load) in enumerate(steps, 1):
         before = plateau_mean(time, vout, start - MEAN_WINDOW, start)
@@ -38,6 +39,10 @@ def main():
         count = clocks_to_lock(edges, time, vectors["v(locked)"], supply() / 2, start, stop)
         figure(f"lock_clocks_step{index}", -1 if count is None else count, digits=0)
         figure(f"mean_after_step{index}_v", final, digits=5)
+
+    # The return to i_low must come back to the mean held there before, so a step
+    # that leaves the loop crawling cannot pass on a mean taken too early.
+    figure("return_error_mv", abs(final - first_mean), 1e3)
 
     # worst of both steps
     figure("droop_mv", max(droops), 1e3)

@@ -7,7 +7,7 @@ from measure.events import clocks_to_lock
 
 # enable and run end, from benches/wakeup.sp
 ENABLE = 500e-9
-END = 2.2e-6
+END = 1.8e-6
 MEAN_WINDOW = 300e-9
 BAND = 20e-3
 

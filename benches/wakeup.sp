@@ -10,12 +10,15 @@ ven en_source 0 pwl(0 0 500n 0 500.1n {vdd})
 vload_sense vout load 0
 rload load 0 200
 
-.tran 1n 2.2u
+* A looser reltol halves the run time; the block benches keep 1e-4.
+.option reltol=1e-3
+.tran 1n 1.8u
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) v(en)
 run
 wrdata wakeup.txt v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) v(en)
-rusage totaltime
+rusage all
 .endc

@@ -86,6 +86,7 @@ module controller
   logic                 gain_valid;
   logic                 last_up;
   logic                 wake_step;
+  logic                 armed;
   logic [1:0]           disable_count;
   logic                 lock_phase;
   logic                 unlock_pending;
@@ -98,6 +99,7 @@ module controller
   logic                 gain_valid_next;
   logic                 last_up_next;
   logic                 wake_step_next;
+  logic                 armed_next;
   logic [1:0]           disable_count_next;
   logic                 lock_phase_next;
   logic                 unlock_pending_next;
@@ -250,6 +252,7 @@ module controller
     gain_valid_next = gain_valid;
     last_up_next = last_up;
     wake_step_next = wake_step;
+    armed_next = armed;
     disable_count_next = disable_count;
     lock_phase_next = lock_phase;
     unlock_pending_next = unlock_pending;
@@ -267,10 +270,12 @@ module controller
       clra_next = '1;
       clrb_next = '1;
       enw_next = 1'b0;
+      armed_next = 1'b0;
       disable_count_next = 2'd2;
     end else begin
       case (state)
         OFF: begin
+          armed_next = 1'b0;
           code_next = '0;
           fine_next = '0;
           clra_next = '1;
@@ -289,21 +294,22 @@ module controller
 
         WAKE: begin
           wake_step_next = 1'b1;
+          clra_next = '1;
+          clrb_next = '1;
+          enw_next = 1'b0;
           if (wake_step) begin
             state_next = COARSE;
             gain_valid_next = 1'b0;
-          end else begin
-            clra_next = '1;
-            clrb_next = '1;
-            enw_next = 1'b0;
           end
         end
 
         COARSE: begin
+          // Keep the windows off after wake-up until the loop first locks, because
+          // from 0 V every window fires and async and bleeder take turns.
           if (out_of_range || latch_set) begin
             code_next = estimate;
-            clra_next = async_q;
-            clrb_next = bleed_q;
+            clra_next = clra_next | async_q;
+            clrb_next = clrb_next | bleed_q;
             if (latch_set) gain_valid_next = 1'b0;
           end else begin
             code_next = code_stepped;
@@ -312,11 +318,17 @@ module controller
             last_up_next = UP;
             if (gain_step_exponent == 4'(GAIN_MIN_EXPONENT)) begin
               state_next = LOCK;
+              armed_next = 1'b1;
               fine_next = {1'b0, code_stepped[FRACTION_BITS-1:4]};
               lock_phase_next = 1'b0;
               unlock_pending_next = 1'b0;
               same_count_next = '0;
             end
+          end
+          if (!armed_next) begin
+            clra_next = '1;
+            clrb_next = '1;
+            enw_next = 1'b0;
           end
         end
 
@@ -373,6 +385,7 @@ module controller
       gain_valid <= 1'b0;
       last_up <= 1'b0;
       wake_step <= 1'b0;
+      armed <= 1'b0;
       disable_count <= '0;
       lock_phase <= 1'b0;
       unlock_pending <= 1'b0;
@@ -392,6 +405,7 @@ module controller
       gain_valid <= gain_valid_next;
       last_up <= last_up_next;
       wake_step <= wake_step_next;
+      armed <= armed_next;
       disable_count <= disable_count_next;
       lock_phase <= lock_phase_next;
       unlock_pending <= unlock_pending_next;

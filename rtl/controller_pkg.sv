@@ -43,13 +43,13 @@ package controller_pkg;
 
   // async segment weights in coarse units, U6.10, segment 3 first
   // Segments are built of coarse-unit fingers, so a weight is the count of fingers
-  // that the range entry enables, in coarse units (4.5, 9, 18 at RANGE 0 and 1).
+  // that the range entry enables, in coarse units (0.5, 13, 18 at RANGE 0 and 1).
   function automatic logic [3:1][CODE_BITS-1:0] async_weights(input logic [1:0] range_select);
     case (range_select)
-      2'd0: return {16'd18432, 16'd9216, 16'd4608};
-      2'd1: return {16'd18432, 16'd9216, 16'd4608};
-      2'd2: return {16'd9728, 16'd4864, 16'd2560};
-      default: return {16'd7680, 16'd3840, 16'd2048};
+      2'd0: return {16'd18432, 16'd13312, 16'd512};
+      2'd1: return {16'd18432, 16'd13312, 16'd512};
+      2'd2: return {16'd9728, 16'd9472, 16'd384};
+      default: return {16'd7680, 16'd5376, 16'd256};
     endcase
   endfunction
 
@@ -58,10 +58,10 @@ package controller_pkg;
   // both at tt with VIN = 1.0 V + V_DO, from operating points of the two devices.
   function automatic logic [3:1][CODE_BITS-1:0] bleed_weights(input logic [1:0] range_select);
     case (range_select)
-      2'd0: return {16'd49911, 16'd9358, 16'd3017};
-      2'd1: return {16'd33833, 16'd6344, 16'd2045};
-      2'd2: return {16'd20501, 16'd3844, 16'd1226};
-      default: return {16'd17797, 16'd3337, 16'd1064};
+      2'd0: return {16'd58419, 16'd2468, 16'd823};
+      2'd1: return {16'd39595, 16'd1673, 16'd558};
+      2'd2: return {16'd24297, 16'd1003, 16'd334};
+      default: return {16'd21088, 16'd871, 16'd290};
     endcase
   endfunction
 

@@ -91,7 +91,9 @@ module controller_tb;
     ASYNC = '0;
     BLEED = '0;
     EN = 1'b1;
-    do tick(); while (!ENW);
+    do tick(); while (!ENA);
+    tick();
+    tick();
   endtask
 
   task automatic power_down();
@@ -100,18 +102,47 @@ module controller_tb;
     tick();
   endtask
 
+  // check the windows off and every latch held clear
+  task automatic check_held(input string name);
+    check({name, " ENW"}, int'(ENW), 0);
+    check({name, " CLRA held"}, int'(CLRA), 7);
+    check({name, " CLRB held"}, int'(CLRB), 7);
+  endtask
+
+  // check the windows armed with the given clears
+  task automatic check_armed(input string name, input logic [3:1] async_clear, input logic [3:1] bleed_clear);
+    check({name, " ENW"}, int'(ENW), 1);
+    check({name, " CLRA"}, int'(CLRA), int'(async_clear));
+    check({name, " CLRB"}, int'(CLRB), int'(bleed_clear));
+  endtask
+
+  // Halve the gain with alternating decisions until LOCK. This must follow
+  // power_up, because every clock before the lock entry must hold the windows off.
+  task automatic halve_to_lock(input string name, input int expected);
+    int clocks = 0;
+    int early = 0;
+    UP = 1'b1;
+    do begin
+      tick();
+      clocks++;
+      if (!LOCKED) begin
+        if (ENW !== 1'b0 || CLRA !== 3'b111 || CLRB !== 3'b111) early++;
+        UP = !UP;
+      end
+    end while (!LOCKED && clocks < 10);
+    check({name, " clocks with the windows on before LOCK"}, early, 0);
+    check({name, " LOCKED"}, int'(LOCKED), 1);
+    check_code({name, " lock code"}, expected);
+    check_armed({name, " lock entry"}, 3'b000, 3'b000);
+  endtask
+
   // take gain halving from START = 1 at RANGE 3 into LOCK at 1 + 1/64
   task automatic enter_lock();
     power_up(6'd1, 2'd3);
-    UP = 1'b1;
-    tick();
-    UP = 1'b0;
-    tick();
-    check("lock entry code", code_fine_units(), 65);
-    check("lock entry LOCKED", int'(LOCKED), 1);
+    halve_to_lock("START 1 at RANGE 3", 65);
   endtask
 
-  // run one estimate from a preloaded code
+  // run one estimate from a preloaded code before the first lock
   task automatic estimate_case(input string name, input logic [5:0] start, input logic [1:0] range_select,
                                input logic [6:0] dt_word, input logic [3:1] async_set,
                                input logic [3:1] bleed_set, input int expected);
@@ -122,15 +153,28 @@ module controller_tb;
     BLEED = bleed_set;
     tick();
     check_code({name, " code"}, expected);
-    check({name, " CLRA"}, int'(CLRA), int'(async_set));
-    check({name, " CLRB"}, int'(CLRB), int'(bleed_set));
+    check_held(name);
     ASYNC = '0;
     BLEED = '0;
     DT = DT_IN_RANGE;
     tick();
-    check({name, " CLRA released"}, int'(CLRA), 0);
-    check({name, " CLRB released"}, int'(CLRB), 0);
+    check_held({name, " next clock"});
     power_down();
+  endtask
+
+  // apply one clock of set latches once armed
+  task automatic latch_estimate(input string name, input logic [6:0] dt_word, input logic [3:1] async_set,
+                                input logic [3:1] bleed_set, input int expected);
+    DT = dt_word;
+    ASYNC = async_set;
+    BLEED = bleed_set;
+    tick();
+    check_code({name, " code"}, expected);
+    check_armed(name, async_set, bleed_set);
+    check({name, " LOCKED"}, int'(LOCKED), 0);
+    ASYNC = '0;
+    BLEED = '0;
+    DT = DT_IN_RANGE;
   endtask
 
   initial begin
@@ -138,19 +182,64 @@ module controller_tb;
     #15 RST_N = 1'b1;
     repeat (4) tick();
 
-    // estimate arithmetic
+    // estimate arithmetic before the first lock
     estimate_case("droop 30 mV at RANGE 1", 6'd20, 2'd1, DT_DROOP_30, 3'b000, 3'b000, 1510);
     estimate_case("rise 60 mV at RANGE 0", 6'd40, 2'd0, DT_RISE_60, 3'b000, 3'b000, 1020);
     estimate_case("ratio clamped at 0.25", 6'd40, 2'd0, DT_RISE_120, 3'b000, 3'b000, 640);
     estimate_case("saturation at 63 + 1023/1024", 6'd40, 2'd0, DT_DROOP_120, 3'b000, 3'b000, 4095);
-    estimate_case("saturation at 0", 6'd10, 2'd0, DT_IN_RANGE, 3'b000, 3'b111, 0);
-    estimate_case("async 2 and 3 at droop 120 mV", 6'd10, 2'd2, DT_DROOP_120, 3'b110, 3'b000, 2291);
-    estimate_case("async 1 against bleeder 1", 6'd30, 2'd3, DT_IN_RANGE, 3'b001, 3'b001, 1981);
+    // (10 + 9.25 + 9.5) x 189/128 = 42.45 coarse units
+    estimate_case("async 2 and 3 at droop 120 mV", 6'd10, 2'd2, DT_DROOP_120, 3'b110, 3'b000, 2716);
+
+    // Alternating decisions from a first gain of 1 or 1/2 coarse unit lock
+    // 688 or 336 code LSBs above START.
+    $display("armed clears at RANGE 0, lock exit on the bleeder");
+    power_up(6'd10, 2'd0);
+    halve_to_lock("RANGE 0", 683);
+    latch_estimate("saturation at 0 on all bleeders", DT_IN_RANGE, 3'b000, 3'b111, 0);
+    // 18 x 166/128 = 23.34
+    latch_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 1494);
+    // (23904 - 2468) x 51/128 = 8540 code LSBs
+    latch_estimate("bleeder 2 at rise 60 mV", DT_RISE_60, 3'b000, 3'b010, 533);
+    tick();
+    check_armed("released", 3'b000, 3'b000);
+    power_down();
+    check_held("after power-down");
+
+    $display("armed clears at RANGE 2, lock exit on droop 60 mV");
+    power_up(6'd10, 2'd2);
+    halve_to_lock("RANGE 2", 661);
+    DT = DT_DROOP_60; tick(); check("one clock of droop 60 mV keeps lock", int'(LOCKED), 1);
+    DT = DT_DROOP_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
+    // 10576 x 159/128 = 13137 code LSBs
+    check_code("estimate at droop 60 mV", 821);
+    check_armed("kept on the exit", 3'b000, 3'b000);
+    // (13137 + 9472 + 9728) x 189/128 = 47747
+    latch_estimate("async 2 and 3 at droop 120 mV", DT_DROOP_120, 3'b110, 3'b000, 2984);
+    // 47747 - 24297 = 23450
+    latch_estimate("bleeder 3 in range", DT_IN_RANGE, 3'b000, 3'b100, 1465);
+    tick();
+    check_armed("released", 3'b000, 3'b000);
+    power_down();
+
+    $display("armed clears at RANGE 3, lock exit on rise 60 mV");
+    power_up(6'd30, 2'd3);
+    halve_to_lock("RANGE 3", 1963);
+    DT = DT_RISE_60; tick(); check("one clock of rise 60 mV keeps lock", int'(LOCKED), 1);
+    DT = DT_RISE_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
+    // 31408 x 104/128 = 25519
+    check_code("estimate at rise 60 mV", 1594);
+    check_armed("kept on the exit", 3'b000, 3'b000);
+    // 25519 + 256 - 290 = 25485
+    latch_estimate("async 1 against bleeder 1", DT_IN_RANGE, 3'b001, 3'b001, 1592);
+    tick();
+    check_armed("released", 3'b000, 3'b000);
+    power_down();
 
     // gain sizing and halving
     $display("gain halving from 20 at RANGE 1");
     power_up(6'd20, 2'd1);
     UP = 1'b1; tick(); check_code("first step of 1", 1344);
+    check_held("first step");
     UP = 1'b1; tick(); check_code("same direction keeps 1", 1408);
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1376);
     UP = 1'b1; tick(); check_code("reversal to 1/4", 1392);
@@ -158,8 +247,14 @@ module controller_tb;
     UP = 1'b1; tick(); check_code("reversal to 1/16", 1388);
     UP = 1'b0; tick(); check_code("reversal to 1/32", 1386);
     check("not locked at 1/32", int'(LOCKED), 0);
+    check_held("at 1/32");
     UP = 1'b1; tick(); check_code("reversal to 1/64", 1387);
     check("locked at 1/64", int'(LOCKED), 1);
+    check_armed("lock entry", 3'b000, 3'b000);
+    // 22192 + 13312 - 1673 = 33831
+    latch_estimate("lock exit on async 2 and bleeder 2", DT_IN_RANGE, 3'b010, 3'b010, 2114);
+    tick();
+    check_armed("released", 3'b000, 3'b000);
     power_down();
 
     $display("gain sizing limits");
@@ -172,6 +267,7 @@ module controller_tb;
     DT = DT_IN_RANGE; tick(); check_code("gain 4 kept", 688);
     DT = DT_RISE_120; tick(); check_code("second estimate at rise 120 mV", 172);
     DT = DT_IN_RANGE; tick(); check_code("step saturated at 0", 0);
+    check_held("step saturated at 0");
     power_down();
     power_up(6'd1, 2'd3);
     UP = 1'b1; tick(); check_code("gain of 1/32 at code 1", 66);
@@ -179,6 +275,7 @@ module controller_tb;
     power_up(6'd0, 2'd2);
     UP = 1'b1; tick(); check_code("gain of 1/64 at code 0", 1);
     check("locked on first step", int'(LOCKED), 1);
+    check_armed("locked on first step", 3'b000, 3'b000);
     power_down();
 
     $display("gain kept through a brief exit, renewed on a latch");
@@ -187,9 +284,11 @@ module controller_tb;
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1312);
     DT = DT_DROOP_30; tick(); check_code("estimate on exit", 1547);
     DT = DT_IN_RANGE; UP = 1'b0; tick(); check_code("gain 1/2 kept", 1515);
-    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1803);
-    check("async 1 cleared", int'(CLRA), 1);
-    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1931);
+    // 24252 + 512 = 24764
+    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1547);
+    check_held("estimate with async 1");
+    // 24764 + 2048 = 26812
+    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1675);
     power_down();
 
     // fine shift register
@@ -213,7 +312,9 @@ module controller_tb;
     tick();
     UP = 1'b1; tick(); check_code("fourth move up", 67);
     check("unlocked after four equal moves", int'(LOCKED), 0);
+    check_armed("four equal moves", 3'b000, 3'b000);
     UP = 1'b1; tick(); check_code("fresh gain of 1/32", 69);
+    check_armed("fresh gain", 3'b000, 3'b000);
     power_down();
 
     $display("lock: unlock on DT[1] low for two clocks");
@@ -226,6 +327,7 @@ module controller_tb;
     check("lock held after one clock", int'(LOCKED), 1);
     DT = DT_DROOP_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
     check_code("estimate at droop 60 mV", 77);
+    check_armed("DT[1] exit", 3'b000, 3'b000);
     power_down();
 
     $display("lock: unlock on DT[5] high for two clocks");
@@ -233,24 +335,21 @@ module controller_tb;
     DT = DT_RISE_60; tick(); check("one clock of DT[5] keeps lock", int'(LOCKED), 1);
     DT = DT_RISE_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
     check_code("estimate at rise 60 mV", 52);
+    check_armed("DT[5] exit", 3'b000, 3'b000);
     power_down();
 
     $display("lock: unlock on a latch");
     enter_lock();
-    BLEED = 3'b001; tick(); check("unlocked by bleeder 1", int'(LOCKED), 0);
-    check_code("estimate less bleeder 1, floored at 0", 0);
-    check("bleeder 1 cleared", int'(CLRB), 1);
-    BLEED = '0;
+    // 1040 - 290 - 871 is below 0
+    latch_estimate("bleeders 1 and 2, floored at 0", DT_IN_RANGE, 3'b000, 3'b011, 0);
     power_down();
 
     // power-down and wake-up sequencing
     $display("power-down sequence");
-    power_up(6'd12, 2'd1);
-    UP = 1'b1;
-    repeat (3) tick();
+    enter_lock();
     EN = 1'b0;
-    tick(); check("active one clock after EN low", int'(ENW), 1);
-    tick(); check("active two clocks after EN low", int'(ENW), 1);
+    tick(); check("armed one clock after EN low", int'(ENW), 1);
+    tick(); check("armed two clocks after EN low", int'(ENW), 1);
     tick();
     check("ENW low at power-down", int'(ENW), 0);
     check("ENA held at power-down", int'(ENA), 1);
@@ -274,17 +373,19 @@ module controller_tb;
     tick();
     check("ENA at the first edge", int'(ENA), 1);
     check_code("START at the first edge", 768);
-    check("ENW low at the first edge", int'(ENW), 0);
-    check("CLRA held at the first edge", int'(CLRA), 7);
+    check_held("first edge");
     tick();
-    check("ENW low at the second edge", int'(ENW), 0);
+    check_held("second edge");
     check_code("START held at the second edge", 768);
     tick();
-    check("ENW at the third edge", int'(ENW), 1);
-    check("CLRA released at the third edge", int'(CLRA), 0);
+    check_held("third edge");
     check_code("START held at the third edge", 768);
     tick();
     check_code("estimate at the fourth edge", 906);
+    check_held("fourth edge");
+    DT = DT_IN_RANGE;
+    // 14496 + 688 = 15184
+    halve_to_lock("wake-up", 949);
 
     $display("power-down during wake-up");
     power_down();

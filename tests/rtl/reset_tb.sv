@@ -124,11 +124,12 @@ module reset_tb;
     check("ENW low at the second edge", int'(ENW), 0);
     check("code held at the second edge", count_ones(COARSE_ON), 20);
     tick();
-    check("ENW at the third edge", int'(ENW), 1);
-    check("CLRA released at the third edge", int'(CLRA), 0);
+    check("ENW low at the third edge", int'(ENW), 0);
+    check("CLRA held at the third edge", int'(CLRA), 7);
     check("code held at the third edge", count_ones(COARSE_ON), 20);
     tick();
     check("estimate at the fourth edge", count_ones(COARSE_ON), 23);
+    check("ENW low while out of range", int'(ENW), 0);
 
     // random inputs, looking for unknowns
     $display("random inputs for 2000 clocks");
