@@ -85,7 +85,7 @@ module controller
   logic [3:0]           gain_exponent;
   logic                 gain_valid;
   logic                 last_up;
-  logic                 wake_step;
+  logic [3:0]           wake_count;
   logic                 armed;
   logic [1:0]           disable_count;
   logic                 lock_phase;
@@ -98,7 +98,7 @@ module controller
   logic [3:0]           gain_exponent_next;
   logic                 gain_valid_next;
   logic                 last_up_next;
-  logic                 wake_step_next;
+  logic [3:0]           wake_count_next;
   logic                 armed_next;
   logic [1:0]           disable_count_next;
   logic                 lock_phase_next;
@@ -251,7 +251,7 @@ module controller
     gain_exponent_next = gain_exponent;
     gain_valid_next = gain_valid;
     last_up_next = last_up;
-    wake_step_next = wake_step;
+    wake_count_next = wake_count;
     armed_next = armed;
     disable_count_next = disable_count;
     lock_phase_next = lock_phase;
@@ -284,7 +284,7 @@ module controller
           if (enable) begin
             state_next = WAKE;
             code_next = {START, 10'd0};
-            wake_step_next = 1'b0;
+            wake_count_next = '0;
             disable_count_next = 2'd0;
           end else begin
             ena_next = disable_count > 2'd1;
@@ -293,11 +293,11 @@ module controller
         end
 
         WAKE: begin
-          wake_step_next = 1'b1;
+          wake_count_next = wake_count + 4'd1;
           clra_next = '1;
           clrb_next = '1;
           enw_next = 1'b0;
-          if (wake_step) begin
+          if (wake_count == 4'(WAKE_CLOCKS - 3)) begin
             state_next = COARSE;
             gain_valid_next = 1'b0;
           end
@@ -384,7 +384,7 @@ module controller
       gain_exponent <= 4'(GAIN_MIN_EXPONENT);
       gain_valid <= 1'b0;
       last_up <= 1'b0;
-      wake_step <= 1'b0;
+      wake_count <= '0;
       armed <= 1'b0;
       disable_count <= '0;
       lock_phase <= 1'b0;
@@ -404,7 +404,7 @@ module controller
       gain_exponent <= gain_exponent_next;
       gain_valid <= gain_valid_next;
       last_up <= last_up_next;
-      wake_step <= wake_step_next;
+      wake_count <= wake_count_next;
       armed <= armed_next;
       disable_count <= disable_count_next;
       lock_phase <= lock_phase_next;

@@ -9,6 +9,11 @@ package controller_pkg;
   localparam int RATIO_FRACTION_BITS = 7;
   localparam logic [CODE_BITS-1:0] CODE_MAX = '1;
 
+  // The coarse loop first acts at this edge, counting the edge that loads START as
+  // the first. The quantizer's outputs are valid up to 170 ns after ENA at ss, so
+  // the loop waits 200 ns.
+  localparam int WAKE_CLOCKS = 11;
+
   // gain exponents in code LSBs, 1/64 to 4 coarse units
   localparam int GAIN_MIN_EXPONENT = 4;
   localparam int GAIN_MAX_EXPONENT = 12;

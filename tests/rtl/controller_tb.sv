@@ -92,8 +92,7 @@ module controller_tb;
     BLEED = '0;
     EN = 1'b1;
     do tick(); while (!ENA);
-    tick();
-    tick();
+    repeat (controller_pkg::WAKE_CLOCKS - 2) tick();
   endtask
 
   task automatic power_down();
@@ -374,15 +373,14 @@ module controller_tb;
     check("ENA at the first edge", int'(ENA), 1);
     check_code("START at the first edge", 768);
     check_held("first edge");
+    for (int edge_number = 2; edge_number < controller_pkg::WAKE_CLOCKS; edge_number++) begin
+      tick();
+      check_held($sformatf("edge %0d", edge_number));
+      check_code($sformatf("START held at edge %0d", edge_number), 768);
+    end
     tick();
-    check_held("second edge");
-    check_code("START held at the second edge", 768);
-    tick();
-    check_held("third edge");
-    check_code("START held at the third edge", 768);
-    tick();
-    check_code("estimate at the fourth edge", 906);
-    check_held("fourth edge");
+    check_code("estimate at the first loop edge", 906);
+    check_held("first loop edge");
     DT = DT_IN_RANGE;
     // 14496 + 688 = 15184
     halve_to_lock("wake-up", 949);

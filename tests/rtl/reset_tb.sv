@@ -120,15 +120,14 @@ module reset_tb;
     $display("  ENA rose %0d clocks after release", edge_count);
     check("START preload with ENA", count_ones(COARSE_ON), 20);
     check("ENW low at the first edge", int'(ENW), 0);
+    for (int edge_number = 2; edge_number < controller_pkg::WAKE_CLOCKS; edge_number++) begin
+      tick();
+      check($sformatf("ENW low at edge %0d", edge_number), int'(ENW), 0);
+      check($sformatf("CLRA held at edge %0d", edge_number), int'(CLRA), 7);
+      check($sformatf("code held at edge %0d", edge_number), count_ones(COARSE_ON), 20);
+    end
     tick();
-    check("ENW low at the second edge", int'(ENW), 0);
-    check("code held at the second edge", count_ones(COARSE_ON), 20);
-    tick();
-    check("ENW low at the third edge", int'(ENW), 0);
-    check("CLRA held at the third edge", int'(CLRA), 7);
-    check("code held at the third edge", count_ones(COARSE_ON), 20);
-    tick();
-    check("estimate at the fourth edge", count_ones(COARSE_ON), 23);
+    check("estimate at the first loop edge", count_ones(COARSE_ON), 23);
     check("ENW low while out of range", int'(ENW), 0);
 
     // random inputs, looking for unknowns
