@@ -26,9 +26,11 @@ iload load 0 pwl(0 {i_low - 0.5m} {1.605u + phase} {i_low - 0.5m} {1.625u + phas
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) v(coarse_on0) v(coarse_on1) v(coarse_on2) v(coarse_on3) v(coarse_on4) v(coarse_on5) v(coarse_on6) v(coarse_on7) v(coarse_on8) v(coarse_on9) v(coarse_on10) v(coarse_on11) v(coarse_on12) v(coarse_on13) v(coarse_on14) v(coarse_on15) v(coarse_on16) v(coarse_on17) v(coarse_on18) v(coarse_on19) v(coarse_on20) v(coarse_on21) v(coarse_on22) v(coarse_on23) v(coarse_on24) v(coarse_on25) v(coarse_on26) v(coarse_on27) v(coarse_on28) v(coarse_on29) v(coarse_on30) v(coarse_on31) v(coarse_on32) v(coarse_on33) v(coarse_on34) v(coarse_on35) v(coarse_on36) v(coarse_on37) v(coarse_on38) v(coarse_on39) v(coarse_on40) v(coarse_on41) v(coarse_on42) v(coarse_on43) v(coarse_on44) v(coarse_on45) v(coarse_on46) v(coarse_on47) v(coarse_on48) v(coarse_on49) v(coarse_on50) v(coarse_on51) v(coarse_on52) v(coarse_on53) v(coarse_on54) v(coarse_on55) v(coarse_on56) v(coarse_on57) v(coarse_on58) v(coarse_on59) v(coarse_on60) v(coarse_on61) v(coarse_on62) v(coarse_on63) v(fine_on0) v(fine_on1) v(fine_on2) v(fine_on3) v(fine_on4) v(fine_on5) v(fine_on6) v(fine_on7) v(fine_on8) v(fine_on9) v(fine_on10) v(fine_on11) v(fine_on12) v(fine_on13) v(fine_on14) v(fine_on15) v(fine_on16) v(fine_on17) v(fine_on18) v(fine_on19) v(fine_on20) v(fine_on21) v(fine_on22) v(fine_on23) v(fine_on24) v(fine_on25) v(fine_on26) v(fine_on27) v(fine_on28) v(fine_on29) v(fine_on30) v(fine_on31) v(fine_on32) v(fine_on33) v(fine_on34) v(fine_on35) v(fine_on36) v(fine_on37) v(fine_on38) v(fine_on39) v(fine_on40) v(fine_on41) v(fine_on42) v(fine_on43) v(fine_on44) v(fine_on45) v(fine_on46) v(fine_on47) v(fine_on48) v(fine_on49) v(fine_on50) v(fine_on51) v(fine_on52) v(fine_on53) v(fine_on54) v(fine_on55) v(fine_on56) v(fine_on57) v(fine_on58) v(fine_on59) v(fine_on60) v(fine_on61) v(fine_on62) v(fine_on63)
+save v(vin) v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) v(coarse_on0) v(coarse_on1) v(coarse_on2) v(coarse_on3) v(coarse_on4) v(coarse_on5) v(coarse_on6) v(coarse_on7) v(coarse_on8) v(coarse_on9) v(coarse_on10) v(coarse_on11) v(coarse_on12) v(coarse_on13) v(coarse_on14) v(coarse_on15) v(coarse_on16) v(coarse_on17) v(coarse_on18) v(coarse_on19) v(coarse_on20) v(coarse_on21) v(coarse_on22) v(coarse_on23) v(coarse_on24) v(coarse_on25) v(coarse_on26) v(coarse_on27) v(coarse_on28) v(coarse_on29) v(coarse_on30) v(coarse_on31) v(coarse_on32) v(coarse_on33) v(coarse_on34) v(coarse_on35) v(coarse_on36) v(coarse_on37) v(coarse_on38) v(coarse_on39) v(coarse_on40) v(coarse_on41) v(coarse_on42) v(coarse_on43) v(coarse_on44) v(coarse_on45) v(coarse_on46) v(coarse_on47) v(coarse_on48) v(coarse_on49) v(coarse_on50) v(coarse_on51) v(coarse_on52) v(coarse_on53) v(coarse_on54) v(coarse_on55) v(coarse_on56) v(coarse_on57) v(coarse_on58) v(coarse_on59) v(coarse_on60) v(coarse_on61) v(coarse_on62) v(coarse_on63) v(fine_on0) v(fine_on1) v(fine_on2) v(fine_on3) v(fine_on4) v(fine_on5) v(fine_on6) v(fine_on7) v(fine_on8) v(fine_on9) v(fine_on10) v(fine_on11) v(fine_on12) v(fine_on13) v(fine_on14) v(fine_on15) v(fine_on16) v(fine_on17) v(fine_on18) v(fine_on19) v(fine_on20) v(fine_on21) v(fine_on22) v(fine_on23) v(fine_on24) v(fine_on25) v(fine_on26) v(fine_on27) v(fine_on28) v(fine_on29) v(fine_on30) v(fine_on31) v(fine_on32) v(fine_on33) v(fine_on34) v(fine_on35) v(fine_on36) v(fine_on37) v(fine_on38) v(fine_on39) v(fine_on40) v(fine_on41) v(fine_on42) v(fine_on43) v(fine_on44) v(fine_on45) v(fine_on46) v(fine_on47) v(fine_on48) v(fine_on49) v(fine_on50) v(fine_on51) v(fine_on52) v(fine_on53) v(fine_on54) v(fine_on55) v(fine_on56) v(fine_on57) v(fine_on58) v(fine_on59) v(fine_on60) v(fine_on61) v(fine_on62) v(fine_on63)
 run
-wrdata load_step.txt v(vout) i(vsupply) i(vload_sense) v(locked) v(clk)
-wrdata codes.txt v(coarse_on0) v(coarse_on1) v(coarse_on2) v(coarse_on3) v(coarse_on4) v(coarse_on5) v(coarse_on6) v(coarse_on7) v(coarse_on8) v(coarse_on9) v(coarse_on10) v(coarse_on11) v(coarse_on12) v(coarse_on13) v(coarse_on14) v(coarse_on15) v(coarse_on16) v(coarse_on17) v(coarse_on18) v(coarse_on19) v(coarse_on20) v(coarse_on21) v(coarse_on22) v(coarse_on23) v(coarse_on24) v(coarse_on25) v(coarse_on26) v(coarse_on27) v(coarse_on28) v(coarse_on29) v(coarse_on30) v(coarse_on31) v(coarse_on32) v(coarse_on33) v(coarse_on34) v(coarse_on35) v(coarse_on36) v(coarse_on37) v(coarse_on38) v(coarse_on39) v(coarse_on40) v(coarse_on41) v(coarse_on42) v(coarse_on43) v(coarse_on44) v(coarse_on45) v(coarse_on46) v(coarse_on47) v(coarse_on48) v(coarse_on49) v(coarse_on50) v(coarse_on51) v(coarse_on52) v(coarse_on53) v(coarse_on54) v(coarse_on55) v(coarse_on56) v(coarse_on57) v(coarse_on58) v(coarse_on59) v(coarse_on60) v(coarse_on61) v(coarse_on62) v(coarse_on63) v(fine_on0) v(fine_on1) v(fine_on2) v(fine_on3) v(fine_on4) v(fine_on5) v(fine_on6) v(fine_on7) v(fine_on8) v(fine_on9) v(fine_on10) v(fine_on11) v(fine_on12) v(fine_on13) v(fine_on14) v(fine_on15) v(fine_on16) v(fine_on17) v(fine_on18) v(fine_on19) v(fine_on20) v(fine_on21) v(fine_on22) v(fine_on23) v(fine_on24) v(fine_on25) v(fine_on26) v(fine_on27) v(fine_on28) v(fine_on29) v(fine_on30) v(fine_on31) v(fine_on32) v(fine_on33) v(fine_on34) v(fine_on35) v(fine_on36) v(fine_on37) v(fine_on38) v(fine_on39) v(fine_on40) v(fine_on41) v(fine_on42) v(fine_on43) v(fine_on44) v(fine_on45) v(fine_on46) v(fine_on47) v(fine_on48) v(fine_on49) v(fine_on50) v(fine_on51) v(fine_on52) v(fine_on53) v(fine_on54) v(fine_on55) v(fine_on56) v(fine_on57) v(fine_on58) v(fine_on59) v(fine_on60) v(fine_on61) v(fine_on62) v(fine_on63)
+* count the units that are on, for the plots
+let coarse_units = (v(coarse_on0) + v(coarse_on1) + v(coarse_on2) + v(coarse_on3) + v(coarse_on4) + v(coarse_on5) + v(coarse_on6) + v(coarse_on7) + v(coarse_on8) + v(coarse_on9) + v(coarse_on10) + v(coarse_on11) + v(coarse_on12) + v(coarse_on13) + v(coarse_on14) + v(coarse_on15) + v(coarse_on16) + v(coarse_on17) + v(coarse_on18) + v(coarse_on19) + v(coarse_on20) + v(coarse_on21) + v(coarse_on22) + v(coarse_on23) + v(coarse_on24) + v(coarse_on25) + v(coarse_on26) + v(coarse_on27) + v(coarse_on28) + v(coarse_on29) + v(coarse_on30) + v(coarse_on31) + v(coarse_on32) + v(coarse_on33) + v(coarse_on34) + v(coarse_on35) + v(coarse_on36) + v(coarse_on37) + v(coarse_on38) + v(coarse_on39) + v(coarse_on40) + v(coarse_on41) + v(coarse_on42) + v(coarse_on43) + v(coarse_on44) + v(coarse_on45) + v(coarse_on46) + v(coarse_on47) + v(coarse_on48) + v(coarse_on49) + v(coarse_on50) + v(coarse_on51) + v(coarse_on52) + v(coarse_on53) + v(coarse_on54) + v(coarse_on55) + v(coarse_on56) + v(coarse_on57) + v(coarse_on58) + v(coarse_on59) + v(coarse_on60) + v(coarse_on61) + v(coarse_on62) + v(coarse_on63)) / v(vin)
+let fine_units = (v(fine_on0) + v(fine_on1) + v(fine_on2) + v(fine_on3) + v(fine_on4) + v(fine_on5) + v(fine_on6) + v(fine_on7) + v(fine_on8) + v(fine_on9) + v(fine_on10) + v(fine_on11) + v(fine_on12) + v(fine_on13) + v(fine_on14) + v(fine_on15) + v(fine_on16) + v(fine_on17) + v(fine_on18) + v(fine_on19) + v(fine_on20) + v(fine_on21) + v(fine_on22) + v(fine_on23) + v(fine_on24) + v(fine_on25) + v(fine_on26) + v(fine_on27) + v(fine_on28) + v(fine_on29) + v(fine_on30) + v(fine_on31) + v(fine_on32) + v(fine_on33) + v(fine_on34) + v(fine_on35) + v(fine_on36) + v(fine_on37) + v(fine_on38) + v(fine_on39) + v(fine_on40) + v(fine_on41) + v(fine_on42) + v(fine_on43) + v(fine_on44) + v(fine_on45) + v(fine_on46) + v(fine_on47) + v(fine_on48) + v(fine_on49) + v(fine_on50) + v(fine_on51) + v(fine_on52) + v(fine_on53) + v(fine_on54) + v(fine_on55) + v(fine_on56) + v(fine_on57) + v(fine_on58) + v(fine_on59) + v(fine_on60) + v(fine_on61) + v(fine_on62) + v(fine_on63)) / v(vin)
+wrdata load_step.txt v(vout) i(vsupply) i(vload_sense) v(locked) v(clk) coarse_units fine_units
 rusage all
 .endc

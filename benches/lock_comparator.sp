@@ -18,8 +18,9 @@ vreference reference_source 0 0.5
 xreference_r reference_source vref 0 rppd w=0.5u l=19.2u
 xreference_c vref 0 cap_cmim w=36.5u l=36.5u
 
-* ramp V_OUT from 0.97 V to 1.03 V and back, 0.2 mV at FB per clock
-vout vout 0 pwl(0 0.97 100n 0.97 3100n 1.03 3200n 1.03 6200n 0.97)
+* ramp V_OUT from 0.94 V to 1.06 V and back, 0.4 mV at FB per clock
+* The range holds an offset of up to 60 mV at V_OUT, so a gross mismatch is measured, not lost.
+vout vout 0 pwl(0 0.94 100n 0.94 3100n 1.06 3200n 1.06 6200n 0.94)
 
 * divide through the 12.5 kOhm ladder tap and the FB filter
 xladder_top vout tap 0 rppd w=0.5u l=48u

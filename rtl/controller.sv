@@ -91,6 +91,7 @@ module controller
   logic                 lock_phase;
   logic                 unlock_pending;
   logic [2:0]           same_count;
+  logic [1:0]           chatter_count;
 
   state_t               state_next;
   logic [CODE_BITS-1:0] code_next;
@@ -100,6 +101,7 @@ module controller
   logic                 last_up_next;
   logic [3:0]           wake_count_next;
   logic                 armed_next;
+  logic [1:0]           chatter_count_next;
   logic [1:0]           disable_count_next;
   logic                 lock_phase_next;
   logic                 unlock_pending_next;
@@ -253,6 +255,8 @@ module controller
     last_up_next = last_up;
     wake_count_next = wake_count;
     armed_next = armed;
+    chatter_count_next = latch_set ? chatter_count + (chatter_count != 2'(CHATTER_CLOCKS)) : 2'd0;
+    if (chatter_count_next == 2'(CHATTER_CLOCKS)) armed_next = 1'b0;
     disable_count_next = disable_count;
     lock_phase_next = lock_phase;
     unlock_pending_next = unlock_pending;
@@ -386,6 +390,7 @@ module controller
       last_up <= 1'b0;
       wake_count <= '0;
       armed <= 1'b0;
+      chatter_count <= '0;
       disable_count <= '0;
       lock_phase <= 1'b0;
       unlock_pending <= 1'b0;
@@ -406,6 +411,7 @@ module controller
       last_up <= last_up_next;
       wake_count <= wake_count_next;
       armed <= armed_next;
+      chatter_count <= chatter_count_next;
       disable_count <= disable_count_next;
       lock_phase <= lock_phase_next;
       unlock_pending <= unlock_pending_next;

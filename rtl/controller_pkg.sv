@@ -14,6 +14,10 @@ package controller_pkg;
   // the loop waits 200 ns.
   localparam int WAKE_CLOCKS = 11;
 
+  // Consecutive clocks with a latch set after which the windows are disarmed until
+  // the next LOCK, so that async and bleeder cannot relax against each other.
+  localparam int CHATTER_CLOCKS = 3;
+
   // gain exponents in code LSBs, 1/64 to 4 coarse units
   localparam int GAIN_MIN_EXPONENT = 4;
   localparam int GAIN_MAX_EXPONENT = 12;

@@ -197,10 +197,18 @@ module controller_tb;
     latch_estimate("saturation at 0 on all bleeders", DT_IN_RANGE, 3'b000, 3'b111, 0);
     // 18 x 166/128 = 23.34
     latch_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 1494);
-    // (23904 - 2468) x 51/128 = 8540 code LSBs
-    latch_estimate("bleeder 2 at rise 60 mV", DT_RISE_60, 3'b000, 3'b010, 533);
+    // The third clock in a row with a latch set still applies its estimate,
+    // (23904 - 2468) x 51/128 = 8540 code LSBs, but disarms the windows.
+    $display("chatter: a third latched clock in a row disarms the windows");
+    DT = DT_RISE_60;
+    BLEED = 3'b010;
     tick();
-    check_armed("released", 3'b000, 3'b000);
+    check_code("bleeder 2 at rise 60 mV code", 533);
+    check_held("bleeder 2 at rise 60 mV, third latched clock");
+    BLEED = '0;
+    DT = DT_IN_RANGE;
+    tick();
+    check_held("still disarmed before the next lock");
     power_down();
     check_held("after power-down");
 
