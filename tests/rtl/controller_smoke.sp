@@ -15,10 +15,10 @@ rrst rst_source RST_N 1k
 ven en_source 0 {vdd}
 ren en_source EN 1k
 
-* droop of 30 mV until 190 ns, then in range
+* droop of 30 mV until 330 ns, then in range
 vlow low_source 0 0
 vhigh high_source 0 {vdd}
-vin_range range_source 0 pwl(0 0 190n 0 190.1n {vdd})
+vin_range range_source 0 pwl(0 0 330n 0 330.1n {vdd})
 rdt0 high_source DT0 1k
 rdt1 high_source DT1 1k
 rdt2 range_source DT2 1k
@@ -27,8 +27,8 @@ rdt4 low_source DT4 1k
 rdt5 low_source DT5 1k
 rdt6 low_source DT6 1k
 
-* UP held high, then reversed on every clock from 230 ns
-vup up_source 0 pulse({vdd} 0 230n 100p 100p 19.9n 40n)
+* UP held high, then reversed on every clock from 370 ns
+vup up_source 0 pulse({vdd} 0 370n 100p 100p 19.9n 40n)
 rup up_source UP 1k
 
 * windows and latches quiet
@@ -77,7 +77,7 @@ xdut VIN 0 CLK RST_N EN UP DT0 DT1 DT2 DT3 DT4 DT5 DT6 DROOP1 DROOP2 DROOP3 RISE
 
 .control
 set num_threads=1
-tran 0.1n 600n
+tran 0.1n 740n
 
 * count units on
 let coarse_units = 0 * time
@@ -98,16 +98,17 @@ meas tran coarse_unit19 find v(coarse_on19) at=135n
 meas tran coarse_unit20 find v(coarse_on20) at=135n
 meas tran clra_wake find v(clra1) at=155n
 meas tran enw_wake find v(enw) at=155n
-meas tran enw_loop find v(enw) at=175n
-meas tran clra_loop find v(clra1) at=175n
-meas tran coarse_estimate find coarse_units at=195n
-meas tran fine_estimate find fine_units at=195n
-meas tran fine_unit37 find v(fine_on37) at=195n
-meas tran fine_unit38 find v(fine_on38) at=195n
-meas tran coarse_gain find coarse_units at=215n
-meas tran fine_gain find fine_units at=215n
-meas tran locked_halving find v(locked) at=355n
-meas tran locked_lock find v(locked) at=375n
+meas tran enw_loop find v(enw) at=315n
+meas tran clra_loop find v(clra1) at=315n
+meas tran coarse_estimate find coarse_units at=335n
+meas tran fine_estimate find fine_units at=335n
+meas tran fine_unit37 find v(fine_on37) at=335n
+meas tran fine_unit38 find v(fine_on38) at=335n
+meas tran coarse_gain find coarse_units at=355n
+meas tran fine_gain find fine_units at=355n
+meas tran locked_halving find v(locked) at=495n
+meas tran locked_lock find v(locked) at=515n
+meas tran enw_locked find v(enw) at=535n
 
 * compare with the expected codes
 let failures = 0
@@ -129,7 +130,7 @@ end
 if abs(clra_wake - vdd) > 0.1 | abs(enw_wake) > 0.1
   let failures = failures + 1
 end
-if abs(enw_loop - vdd) > 0.1 | abs(clra_loop) > 0.1
+if abs(enw_loop) > 0.1 | abs(clra_loop - vdd) > 0.1 | abs(enw_locked - vdd) > 0.1
   let failures = failures + 1
 end
 if abs(coarse_estimate - 23) > 0.1 | abs(fine_estimate - 38) > 0.1
