@@ -19,8 +19,9 @@ rload load 0 2k
 iload load 0 pwl(0 {i_low - 0.5m} {1.605u + phase} {i_low - 0.5m} {1.625u + phase} {i_high - 0.5m}
 + {2.905u + phase} {i_high - 0.5m} {2.925u + phase} {i_low - 0.5m})
 
-* A looser reltol halves the run time; the block benches keep 1e-4.
-.option reltol=1e-3
+* A looser reltol halves the run time; the block benches keep 1e-4. The 1 TOhm shunt on every
+* node stops the 'timestep too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
+.option reltol=1e-3 rshunt=1e12
 .tran 1n 4.2u
 .control
 set wr_singlescale

@@ -13,8 +13,9 @@ vload_sense vout load 0
 rload load 0 2k
 iload load 0 pwl(0 0 1.605u 0 1.625u 4.5m 2.805u 4.5m 2.825u 19.5m)
 
-* A looser reltol halves the run time; the block benches keep 1e-4.
-.option reltol=1e-3
+* A looser reltol halves the run time; the block benches keep 1e-4. The 1 TOhm shunt on every
+* node stops the 'timestep too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
+.option reltol=1e-3 rshunt=1e12
 .tran 1n 4.0u
 .control
 set wr_singlescale

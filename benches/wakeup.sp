@@ -10,8 +10,9 @@ ven en_source 0 pwl(0 0 500n 0 500.1n {vdd})
 vload_sense vout load 0
 rload load 0 200
 
-* A looser reltol halves the run time; the block benches keep 1e-4.
-.option reltol=1e-3
+* A looser reltol halves the run time; the block benches keep 1e-4. The 1 TOhm shunt on every
+* node stops the 'timestep too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
+.option reltol=1e-3 rshunt=1e12
 .tran 1n 1.8u
 .control
 set wr_singlescale

@@ -167,6 +167,8 @@ module controller
     end
 
     estimate_base = (async_sum > bleed_sum) ? async_sum - bleed_sum : '0;
+    if (level < LEVEL_IN_RANGE && estimate_base < (TOTAL_BITS + 1)'(ESTIMATE_FLOOR))
+      estimate_base = (TOTAL_BITS + 1)'(ESTIMATE_FLOOR);
   end
 
   // multiply by the ratio, truncate and saturate

@@ -18,6 +18,11 @@ package controller_pkg;
   // the next LOCK, so that async and bleeder cannot relax against each other.
   localparam int CHATTER_CLOCKS = 3;
 
+  // Least total that a droop estimate starts from, 1/8 coarse unit in U6.10. A
+  // code of 0 times any ratio stays 0, so without it a loop whose windows are
+  // disarmed could never climb back from an empty code.
+  localparam int ESTIMATE_FLOOR = 128;
+
   // gain exponents in code LSBs, 1/64 to 4 coarse units
   localparam int GAIN_MIN_EXPONENT = 4;
   localparam int GAIN_MAX_EXPONENT = 12;

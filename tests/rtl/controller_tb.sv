@@ -186,6 +186,8 @@ module controller_tb;
     estimate_case("rise 60 mV at RANGE 0", 6'd40, 2'd0, DT_RISE_60, 3'b000, 3'b000, 1020);
     estimate_case("ratio clamped at 0.25", 6'd40, 2'd0, DT_RISE_120, 3'b000, 3'b000, 640);
     estimate_case("saturation at 63 + 1023/1024", 6'd40, 2'd0, DT_DROOP_120, 3'b000, 3'b000, 4095);
+    // an empty code starts from the floor of 128 LSBs: 128 x 282/128 = 282, 17 in 1/64 units
+    estimate_case("floor from an empty code at droop 120 mV", 6'd0, 2'd0, DT_DROOP_120, 3'b000, 3'b000, 17);
     // (10 + 9.25 + 9.5) x 189/128 = 42.45 coarse units
     estimate_case("async 2 and 3 at droop 120 mV", 6'd10, 2'd2, DT_DROOP_120, 3'b110, 3'b000, 2716);
 
