@@ -9,7 +9,35 @@ CONTROLLER_DIR := build/controller
 COSIM_PORTS := VL_DATA(,pins_in,30,0) VL_DATA(,pins_out0,27,0) VL_DATA(,pins_out1,27,0) \
 	VL_DATA(,pins_out2,27,0) VL_DATA(,pins_out3,27,0) VL_DATA(,pins_out4,24,0)
 
-.PHONY: controller controller-smoke rtl-test rtl-lint
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+DEMO_DIR := build/demo
+
+.PHONY: all test demo pytest signoff pending controller controller-smoke rtl-test rtl-lint
+
+all: controller
+
+# everything that CI runs
+test: controller rtl-test controller-smoke pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v
+
+# every configuration, whole; a FAIL stops make, OPEN and PASS do not
+signoff: controller
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $$(nproc) || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# the main job: 0.5 to 20 mA and back at typical, with a picture of V_OUT and the codes
+demo: controller
+	signoff sim signoff/patrol_rail.toml load_step --corner tt --at i_low=0.0005 --at i_high=0.02 --out $(DEMO_DIR)
+	$(PYTHON) scripts/plot_step.py $(DEMO_DIR)/spec/load_step/tt_i_high_0.02_i_low_0.0005/load_step.txt $(DEMO_DIR)/load_step_tt.png
 
 controller: $(CONTROLLER_DIR)/controller.so
 
