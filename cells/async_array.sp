@@ -11,13 +11,16 @@ xenb RANGE0 RANGE1 en_b VIN VSS nand2
 xenc RANGE1 en_c VIN VSS inverter
 xenwb ENW enw_b VIN VSS inverter
 
-* segment 1, 4.5 coarse units at RANGE 0
+* segment 1, 0.5 coarse units at RANGE 0
+* Kept below the lightest load, because a segment much stronger than the error it
+* corrects throws V_OUT into the opposite window and async and bleeder take turns.
 xseg1 DROOP1 RISE1 CLRA1 enw_b en_b en_c VIN VOUT VSS ASYNC1 async_segment
-+ wa=24u nga=8 wb=6u ngb=2 wc=24u ngc=8
++ wa=3u nga=1 wb=1.5u ngb=1 wc=1.5u ngc=1
 
-* segment 2, 9 coarse units at RANGE 0
+* segment 2, 13 coarse units at RANGE 0
+* Group b is large, so at tt (RANGE 2) segments 1 and 2 give 9.6 units before V_OUT reaches -150 mV
 xseg2 DROOP2 RISE1 CLRA2 enw_b en_b en_c VIN VOUT VSS ASYNC2 async_segment
-+ wa=45u nga=15 wb=12u ngb=4 wc=51u ngc=17
++ wa=63u nga=21 wb=48u ngb=16 wc=45u ngc=15
 
 * segment 3, 18 coarse units at RANGE 0
 xseg3 DROOP3 RISE1 CLRA3 enw_b en_b en_c VIN VOUT VSS ASYNC3 async_segment
@@ -25,7 +28,7 @@ xseg3 DROOP3 RISE1 CLRA3 enw_b en_b en_c VIN VOUT VSS ASYNC3 async_segment
 .ends async_array
 
 * One latched segment. Fingers are 3 um at minimum length, the coarse unit's own.
-* The three finger groups add up to 31.5 coarse units, so all segments give
+* The segments add up to 31.5 coarse units at RANGE 0, so all of them give
 * 22 mA at ss, 85 C, VIN 1.1 V and V_SD 200 mV.
 .subckt async_segment SET RISE CLEAR ENW_B EN_B EN_C VIN VOUT VSS STATE
 + wa=24u nga=8 wb=6u ngb=2 wc=24u ngc=8

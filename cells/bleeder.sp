@@ -10,18 +10,19 @@ xenb RANGE1 en_b VIN VSS inverter
 xenwb ENW enw_b VIN VSS inverter
 
 * segment 1, weight 1
-* 3.3 um sinks 1.4 mA at tt and 1.2 V, inside the 1.5 mA that keeps the smallest step fine
+* 0.9 um sinks 0.38 mA at tt and 1.2 V, below the lightest load, so that a release
+* into 0.5 mA is not answered by more current than the array carries
 xseg1 RISE1 DROOP1 CLRB1 enw_b en_b VIN VOUT VSS BLEED1 bleeder_segment
-+ wa=3.3u nga=1 wb=1.1u ngb=1
++ wa=0.9u nga=1 wb=0.3u ngb=1
 
 * segment 2, weight 3
 xseg2 RISE2 DROOP1 CLRB2 enw_b en_b VIN VOUT VSS BLEED2 bleeder_segment
-+ wa=10.35u nga=3 wb=3.3u ngb=1
++ wa=2.7u nga=1 wb=0.9u ngb=1
 
-* segment 3, weight 16
+* segment 3, the rest of the rating
 * All segments give 69 um, 22 mA at ss, 85 C, 1.2 V, and 90 um at VIN 1.1 V
 xseg3 RISE3 DROOP1 CLRB3 enw_b en_b VIN VOUT VSS BLEED3 bleeder_segment
-+ wa=55.2u nga=16 wb=17.6u ngb=5
++ wa=65.4u nga=18 wb=19.8u ngb=6
 .ends bleeder
 
 * One latched NMOS segment, minimum length.
