@@ -33,7 +33,7 @@ First review
      - serious
      - The fine loop moves every second clock. LOCK is left on DT[1]/DT[5] for two clocks or on a latch.
      - ``steady`` at ff_cold and ff_hot, printing ``unlocked_*`` for each plateau. ``controller_tb`` LOCK cases.
-     - open until the corners run
+     - fixed: ripple_light is 31.4 mV at ff_cold against 40 mV
    * - 4
      - A DT or DROOP edge inside a flop's aperture loads a mixed word into the multiplier.
      - serious
@@ -63,7 +63,7 @@ First review
      - serious
      - ``sink_ma`` is taken with every segment latched at 1.05 V, ``delay_ns`` per segment from its own window crossing. Fingers follow RANGE.
      - ``bleeder`` bench at every corner.
-     - see the README
+     - sink met (23.4 mA at ss_hot), delay open (4.19 ns at ss_cold)
    * - 9
      - ff_hot, power-down. The pass arrays leak about 9 uA against the 2 uA stretch row.
      - moderate
@@ -94,8 +94,8 @@ Second review
      - ss_hot, locked at 20 mA, step to 14 mA. V_OUT rises 30 mV, trips no window or unlock level, and the fine loop needs about 40 us.
      - serious
      - In LOCK, four equal UP decisions return the controller to gain halving with a fresh G.
-     - ``controller_tb`` four-equal case. A 20 to 14 mA whole-circuit step is not built yet.
-     - logic fixed, whole-circuit step pending
+     - ``controller_tb`` four-equal case. Row ``small_release``: ``load_step`` 20 to 14 mA at ss_hot, printing ``return_error_mv``, the final mean against the locked mean before the step.
+     - fixed, 0.01 mV
    * - 12
      - ff_cold, 12 to 0.5 mA after a falling edge. Bleeder segments latch more current than the array supplies and the cross-clears throw V_OUT past 200 mV.
      - serious
@@ -107,7 +107,7 @@ Second review
      - moderate
      - The bleeder bench also prints ``full_ns``, the time from the RISE[3] design crossing until the whole bleeder sinks 20 mA, held to 3 ns by a project row.
      - ``bleeder`` bench, row ``bleeder_full``.
-     - see the README
+     - met, 2.61 ns at ss_hot
    * - 14
      - The controller has no reset, so power-up with EN high can leave V_OUT near VIN.
      - serious
