@@ -6,9 +6,9 @@ from measure import NotSettled, droop, overshoot, plateau_mean, recovery_band, r
 from measure.events import clocks_to_lock
 
 # step times and run end, from benches/load_step.sp
-FIRST_STEP = 1.605e-6
-SECOND_STEP = 2.905e-6
-END = 4.2e-6
+FIRST_STEP = 0.805e-6
+SECOND_STEP = 1.905e-6
+END = 3.025e-6
 MEAN_WINDOW = 300e-9
 
 

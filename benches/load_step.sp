@@ -13,16 +13,20 @@ load_step: i_low to i_high and back, 20 ns edges
 ven en_source 0 pwl(0 0 100n 0 100.1n {vdd})
 
 * load: 2 kOhm carries 0.5 mA at 1.0 V, the source the rest
-* steps start phase after the rising clock edges at 1.605 and 2.905 us, the run ends at 4.2 us
+* Steps start phase after the rising clock edges at 0.805 and 1.905 us, and the run ends at
+* 3.025 us. Each plateau is longer than the 1 us recovery limit, so a run that never settles
+* cannot read as recovered.
 vload_sense vout load 0
 rload load 0 2k
-iload load 0 pwl(0 {i_low - 0.5m} {1.605u + phase} {i_low - 0.5m} {1.625u + phase} {i_high - 0.5m}
-+ {2.905u + phase} {i_high - 0.5m} {2.925u + phase} {i_low - 0.5m})
+iload load 0 pwl(0 {i_low - 0.5m} {0.805u + phase} {i_low - 0.5m} {0.825u + phase} {i_high - 0.5m}
++ {1.905u + phase} {i_high - 0.5m} {1.925u + phase} {i_low - 0.5m})
 
-* A looser reltol halves the run time; the block benches keep 1e-4. The 1 TOhm shunt on every
-* node stops the 'timestep too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
-.option reltol=1e-3 rshunt=1e12
-.tran 1n 4.2u
+* Speed the run up: a looser reltol halves the time points and trapezoidal integration
+* with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
+* The block benches keep gear and 1e-4. The 1 TOhm shunt on every node stops the 'timestep
+* too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
+.option reltol=1e-3 rshunt=1e12 method=trap
+.tran 1n 3.025u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

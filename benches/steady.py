@@ -8,7 +8,7 @@ from measure import plateau_mean, ripple
 from measure.events import clocks_to_lock, clocks_unlocked
 
 # plateau loads and end times, from benches/steady.sp
-PLATEAUS = {"light": (0.5e-3, 1.605e-6), "middle": (5e-3, 2.805e-6), "heavy": (20e-3, 4.0e-6)}
+PLATEAUS = {"light": (0.5e-3, 1.005e-6), "middle": (5e-3, 1.705e-6), "heavy": (20e-3, 2.705e-6)}
 ENABLE = 100e-9
 MEAN_WINDOW = 300e-9
 RIPPLE_WINDOW = 500e-9

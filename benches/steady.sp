@@ -8,15 +8,17 @@ steady: plateaus of 0.5, 5 and 20 mA
 ven en_source 0 pwl(0 0 100n 0 100.1n {vdd})
 
 * load: 2 kOhm carries 0.5 mA at 1.0 V, the source the rest
-* steps start on the rising clock edges at 1.605 and 2.805 us, the run ends at 4.0 us
+* steps start on the rising clock edges at 1.005 and 1.705 us, the run ends at 2.705 us
 vload_sense vout load 0
 rload load 0 2k
-iload load 0 pwl(0 0 1.605u 0 1.625u 4.5m 2.805u 4.5m 2.825u 19.5m)
+iload load 0 pwl(0 0 1.005u 0 1.025u 4.5m 1.705u 4.5m 1.725u 19.5m)
 
-* A looser reltol halves the run time; the block benches keep 1e-4. The 1 TOhm shunt on every
-* node stops the 'timestep too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
-.option reltol=1e-3 rshunt=1e12
-.tran 1n 4.0u
+* Speed the run up: a looser reltol halves the time points and trapezoidal integration
+* with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
+* The block benches keep gear and 1e-4. The 1 TOhm shunt on every node stops the 'timestep
+* too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
+.option reltol=1e-3 rshunt=1e12 method=trap
+.tran 1n 2.705u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

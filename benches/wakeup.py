@@ -6,8 +6,8 @@ from measure import NotSettled, plateau_mean, settling_time
 from measure.events import clocks_to_lock
 
 # enable and run end, from benches/wakeup.sp
-ENABLE = 500e-9
-END = 1.8e-6
+ENABLE = 300e-9
+END = 1.45e-6
 MEAN_WINDOW = 300e-9
 BAND = 20e-3
 
