@@ -31,11 +31,12 @@ def main():
             print(f"step {index} does not settle within {band * 1e3:.1f} mV of {final:.4f} V; its window is a lower bound")
             recovery = error.window
         recoveries.append(recovery)
-        rising = final_load > (low if index == 1 else high)
-        if rising:
-            droops.append(droop(time, vout, start, stop, before))
-        else:
-            overshoots.append(overshoot(time, vout, start, stop, before))
+        # A release can also throw V_OUT below its mean and a rise above it, so both
+        # excursions count after either step.
+        droops.append(droop(time, vout, start, stop, before))
+        overshoots.append(overshoot(time, vout, start, stop, before))
+        figure(f"droop_step{index}_mv", droops[-1], 1e3)
+        figure(f"overshoot_step{index}_mv", overshoots[-1], 1e3)
         count = clocks_to_lock(edges, time, vectors["v(locked)"], supply() / 2, start, stop)
         figure(f"lock_clocks_step{index}", -1 if count is None else count, digits=0)
         figure(f"mean_after_step{index}_v", final, digits=5)
