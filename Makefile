@@ -6,8 +6,8 @@ RTL_TESTS := reset_tb controller_tb
 CONTROLLER_DIR := build/controller
 
 # port order that cells/controller.sp expects from vlnggen
-COSIM_PORTS := VL_DATA(,pins_in,30,0) VL_DATA(,pins_out0,27,0) VL_DATA(,pins_out1,27,0) \
-	VL_DATA(,pins_out2,27,0) VL_DATA(,pins_out3,27,0) VL_DATA(,pins_out4,24,0)
+COSIM_PORTS := VL_DATA(16,pins_in0,15,0) VL_DATA(,pins_in1,16,0) VL_DATA(,pins_out0,27,0) \
+	VL_DATA(,pins_out1,27,0) VL_DATA(,pins_out2,27,0) VL_DATA(,pins_out3,27,0) VL_DATA(,pins_out4,28,0)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3

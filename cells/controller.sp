@@ -1,7 +1,7 @@
 * controller
 .subckt controller VIN VSS CLK RST_N EN UP DT0 DT1 DT2 DT3 DT4 DT5 DT6 DROOP1 DROOP2 DROOP3 RISE1
-+ RISE2 RISE3 ASYNC1 ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 RANGE0 RANGE1 START0 START1 START2 START3
-+ START4 START5 COARSE_ON0 COARSE_ON1 COARSE_ON2 COARSE_ON3 COARSE_ON4 COARSE_ON5 COARSE_ON6
++ RISE2 RISE3 ASYNC1 ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 STR0 STR1 RANGE0 RANGE1 START0 START1 START2
++ START3 START4 START5 COARSE_ON0 COARSE_ON1 COARSE_ON2 COARSE_ON3 COARSE_ON4 COARSE_ON5 COARSE_ON6
 + COARSE_ON7 COARSE_ON8 COARSE_ON9 COARSE_ON10 COARSE_ON11 COARSE_ON12 COARSE_ON13 COARSE_ON14
 + COARSE_ON15 COARSE_ON16 COARSE_ON17 COARSE_ON18 COARSE_ON19 COARSE_ON20 COARSE_ON21 COARSE_ON22
 + COARSE_ON23 COARSE_ON24 COARSE_ON25 COARSE_ON26 COARSE_ON27 COARSE_ON28 COARSE_ON29 COARSE_ON30
@@ -15,15 +15,16 @@
 + FINE_ON28 FINE_ON29 FINE_ON30 FINE_ON31 FINE_ON32 FINE_ON33 FINE_ON34 FINE_ON35 FINE_ON36
 + FINE_ON37 FINE_ON38 FINE_ON39 FINE_ON40 FINE_ON41 FINE_ON42 FINE_ON43 FINE_ON44 FINE_ON45
 + FINE_ON46 FINE_ON47 FINE_ON48 FINE_ON49 FINE_ON50 FINE_ON51 FINE_ON52 FINE_ON53 FINE_ON54
-+ FINE_ON55 FINE_ON56 FINE_ON57 FINE_ON58 FINE_ON59 FINE_ON60 FINE_ON61 FINE_ON62 FINE_ON63 CLRA1
-+ CLRA2 CLRA3 CLRB1 CLRB2 CLRB3 ENA ENW LOCKED
++ FINE_ON55 FINE_ON56 FINE_ON57 FINE_ON58 FINE_ON59 FINE_ON60 FINE_ON61 FINE_ON62 FINE_ON63 HOLDA1
++ HOLDA2 HOLDA3 CLRB1 CLRB2 CLRB3 SEL0 SEL1 SEL2 ENA ENW ENS LOCKED
 
 * input bridges, switching at half supply
 ainputs [ CLK RST_N EN UP DT0 DT1 DT2 DT3 DT4 DT5 DT6 DROOP1 DROOP2 DROOP3 RISE1 RISE2 RISE3 ASYNC1
-+ ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 RANGE0 RANGE1 START0 START1 START2 START3 START4 START5 ]
++ ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 STR0 STR1 RANGE0 RANGE1 START0 START1 START2 START3 START4
++ START5 ]
 + [ d_clk d_rst_n d_en d_up d_dt0 d_dt1 d_dt2 d_dt3 d_dt4 d_dt5 d_dt6 d_droop1 d_droop2 d_droop3
-+ d_rise1 d_rise2 d_rise3 d_async1 d_async2 d_async3 d_bleed1 d_bleed2 d_bleed3 d_range0 d_range1
-+ d_start0 d_start1 d_start2 d_start3 d_start4 d_start5 ]
++ d_rise1 d_rise2 d_rise3 d_async1 d_async2 d_async3 d_bleed1 d_bleed2 d_bleed3 d_str0 d_str1
++ d_range0 d_range1 d_start0 d_start1 d_start2 d_start3 d_start4 d_start5 ]
 + controller_input
 .model controller_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
@@ -51,6 +52,8 @@ cin_async3 ASYNC3 VSS 2f
 cin_bleed1 BLEED1 VSS 2f
 cin_bleed2 BLEED2 VSS 2f
 cin_bleed3 BLEED3 VSS 2f
+cin_str0 STR0 VSS 2f
+cin_str1 STR1 VSS 2f
 cin_range0 RANGE0 VSS 2f
 cin_range1 RANGE1 VSS 2f
 cin_start0 START0 VSS 2f
@@ -62,8 +65,8 @@ cin_start5 START5 VSS 2f
 
 * logic, with about a flop's clock-to-output delay
 alogic [ d_clk d_rst_n d_en d_up d_dt0 d_dt1 d_dt2 d_dt3 d_dt4 d_dt5 d_dt6 d_droop1 d_droop2
-+ d_droop3 d_rise1 d_rise2 d_rise3 d_async1 d_async2 d_async3 d_bleed1 d_bleed2 d_bleed3 d_range0
-+ d_range1 d_start0 d_start1 d_start2 d_start3 d_start4 d_start5 ]
++ d_droop3 d_rise1 d_rise2 d_rise3 d_async1 d_async2 d_async3 d_bleed1 d_bleed2 d_bleed3 d_str0
++ d_str1 d_range0 d_range1 d_start0 d_start1 d_start2 d_start3 d_start4 d_start5 ]
 + [ q_coarse_on0 q_coarse_on1 q_coarse_on2 q_coarse_on3 q_coarse_on4 q_coarse_on5 q_coarse_on6
 + q_coarse_on7 q_coarse_on8 q_coarse_on9 q_coarse_on10 q_coarse_on11 q_coarse_on12 q_coarse_on13
 + q_coarse_on14 q_coarse_on15 q_coarse_on16 q_coarse_on17 q_coarse_on18 q_coarse_on19 q_coarse_on20
@@ -81,7 +84,8 @@ alogic [ d_clk d_rst_n d_en d_up d_dt0 d_dt1 d_dt2 d_dt3 d_dt4 d_dt5 d_dt6 d_dro
 + q_fine_on39 q_fine_on40 q_fine_on41 q_fine_on42 q_fine_on43 q_fine_on44 q_fine_on45 q_fine_on46
 + q_fine_on47 q_fine_on48 q_fine_on49 q_fine_on50 q_fine_on51 q_fine_on52 q_fine_on53 q_fine_on54
 + q_fine_on55 q_fine_on56 q_fine_on57 q_fine_on58 q_fine_on59 q_fine_on60 q_fine_on61 q_fine_on62
-+ q_fine_on63 q_clra1 q_clra2 q_clra3 q_clrb1 q_clrb2 q_clrb3 q_ena q_enw q_locked ]
++ q_fine_on63 q_holda1 q_holda2 q_holda3 q_clrb1 q_clrb2 q_clrb3 q_sel0 q_sel1 q_sel2 q_ena q_enw
++ q_ens q_locked ]
 + null controller_logic
 .model controller_logic d_cosim simulation="$ROOT/build/controller/controller.so" delay=200p
 
@@ -103,7 +107,8 @@ aoutputs [ q_coarse_on0 q_coarse_on1 q_coarse_on2 q_coarse_on3 q_coarse_on4 q_co
 + q_fine_on38 q_fine_on39 q_fine_on40 q_fine_on41 q_fine_on42 q_fine_on43 q_fine_on44 q_fine_on45
 + q_fine_on46 q_fine_on47 q_fine_on48 q_fine_on49 q_fine_on50 q_fine_on51 q_fine_on52 q_fine_on53
 + q_fine_on54 q_fine_on55 q_fine_on56 q_fine_on57 q_fine_on58 q_fine_on59 q_fine_on60 q_fine_on61
-+ q_fine_on62 q_fine_on63 q_clra1 q_clra2 q_clra3 q_clrb1 q_clrb2 q_clrb3 q_ena q_enw q_locked ]
++ q_fine_on62 q_fine_on63 q_holda1 q_holda2 q_holda3 q_clrb1 q_clrb2 q_clrb3 q_sel0 q_sel1 q_sel2
++ q_ena q_enw q_ens q_locked ]
 + [ a_coarse_on0 a_coarse_on1 a_coarse_on2 a_coarse_on3 a_coarse_on4 a_coarse_on5 a_coarse_on6
 + a_coarse_on7 a_coarse_on8 a_coarse_on9 a_coarse_on10 a_coarse_on11 a_coarse_on12 a_coarse_on13
 + a_coarse_on14 a_coarse_on15 a_coarse_on16 a_coarse_on17 a_coarse_on18 a_coarse_on19 a_coarse_on20
@@ -121,7 +126,8 @@ aoutputs [ q_coarse_on0 q_coarse_on1 q_coarse_on2 q_coarse_on3 q_coarse_on4 q_co
 + a_fine_on39 a_fine_on40 a_fine_on41 a_fine_on42 a_fine_on43 a_fine_on44 a_fine_on45 a_fine_on46
 + a_fine_on47 a_fine_on48 a_fine_on49 a_fine_on50 a_fine_on51 a_fine_on52 a_fine_on53 a_fine_on54
 + a_fine_on55 a_fine_on56 a_fine_on57 a_fine_on58 a_fine_on59 a_fine_on60 a_fine_on61 a_fine_on62
-+ a_fine_on63 a_clra1 a_clra2 a_clra3 a_clrb1 a_clrb2 a_clrb3 a_ena a_enw a_locked ]
++ a_fine_on63 a_holda1 a_holda2 a_holda3 a_clrb1 a_clrb2 a_clrb3 a_sel0 a_sel1 a_sel2 a_ena a_enw
++ a_ens a_locked ]
 + controller_output
 .model controller_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
@@ -254,13 +260,17 @@ rout_fine_on60 a_fine_on60 FINE_ON60 2k
 rout_fine_on61 a_fine_on61 FINE_ON61 2k
 rout_fine_on62 a_fine_on62 FINE_ON62 2k
 rout_fine_on63 a_fine_on63 FINE_ON63 2k
-rout_clra1 a_clra1 CLRA1 2k
-rout_clra2 a_clra2 CLRA2 2k
-rout_clra3 a_clra3 CLRA3 2k
+rout_holda1 a_holda1 HOLDA1 2k
+rout_holda2 a_holda2 HOLDA2 2k
+rout_holda3 a_holda3 HOLDA3 2k
 rout_clrb1 a_clrb1 CLRB1 2k
 rout_clrb2 a_clrb2 CLRB2 2k
 rout_clrb3 a_clrb3 CLRB3 2k
+rout_sel0 a_sel0 SEL0 2k
+rout_sel1 a_sel1 SEL1 2k
+rout_sel2 a_sel2 SEL2 2k
 rout_ena a_ena ENA 2k
 rout_enw a_enw ENW 2k
+rout_ens a_ens ENS 2k
 rout_locked a_locked LOCKED 2k
 .ends controller

@@ -7,22 +7,21 @@ module controller
   input  logic        EN,
   input  logic        UP,
   input  logic [6:0]  DT,
-  // The window outputs act through the latches they set, so no rule reads
-  // them here.
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic [3:1]  DROOP,
   input  logic [3:1]  RISE,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic [3:1]  ASYNC,
   input  logic [3:1]  BLEED,
+  input  logic [1:0]  STR,
   input  logic [1:0]  RANGE,
   input  logic [5:0]  START,
   output logic [63:0] COARSE_ON,
   output logic [63:0] FINE_ON,
-  output logic [3:1]  CLRA,
+  output logic [3:1]  HOLDA,
   output logic [3:1]  CLRB,
+  output logic [2:0]  SEL,
   output logic        ENA,
   output logic        ENW,
+  output logic        ENS,
   output logic        LOCKED
 );
 
@@ -55,26 +54,35 @@ module controller
 
   assign enable = enable_sync[1];
 
-  // Capture the quantizer and latch states on the falling edge, so each input
-  // has a single capture flop and half a period to resolve. UP is not captured
-  // here because the lock comparator launches it on this same edge, and a
+  // Capture the quantizer, windows, segment states and strength code on the falling
+  // edge, so each input has a single capture flop and half a period to resolve. UP is
+  // not captured here because the lock comparator launches it on this same edge, and a
   // falling-edge flop would only return the previous decision.
   // DT[3] is not read, because the lock comparator decides at the centre.
   /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0] dt_q;
   /* verilator lint_on UNUSEDSIGNAL */
+  logic [3:1] droop_q;
+  logic [3:1] rise_q;
   logic [3:1] async_q;
   logic [3:1] bleed_q;
+  logic [1:0] str_q;
 
   always_ff @(negedge CLK or negedge reset_n) begin
     if (!reset_n) begin
       dt_q    <= '0;
+      droop_q <= '0;
+      rise_q  <= '0;
       async_q <= '0;
       bleed_q <= '0;
+      str_q   <= '0;
     end else begin
       dt_q    <= DT;
+      droop_q <= DROOP;
+      rise_q  <= RISE;
       async_q <= ASYNC;
       bleed_q <= BLEED;
+      str_q   <= STR;
     end
   end
 
@@ -91,7 +99,7 @@ module controller
   logic                 lock_phase;
   logic                 unlock_pending;
   logic [2:0]           same_count;
-  logic [1:0]           chatter_count;
+  logic [2:0]           floor_doublings;
 
   state_t               state_next;
   logic [CODE_BITS-1:0] code_next;
@@ -101,20 +109,22 @@ module controller
   logic                 last_up_next;
   logic [3:0]           wake_count_next;
   logic                 armed_next;
-  logic [1:0]           chatter_count_next;
   logic [1:0]           disable_count_next;
   logic                 lock_phase_next;
   logic                 unlock_pending_next;
   logic [2:0]           same_count_next;
-  logic [3:1]           clra_next;
+  logic [2:0]           floor_doublings_next;
+  logic                 estimate_loaded;
+  logic [3:1]           holda_next;
   logic [3:1]           clrb_next;
+  logic [2:0]           sel_next;
   logic                 ena_next;
-  logic                 enw_next;
+  logic                 ens_next;
 
   // decode the captured window
   logic [2:0] level;
   logic       out_of_range;
-  logic       latch_set;
+  logic       segment_on;
   logic       unlock_level;
 
   always_comb begin
@@ -128,7 +138,7 @@ module controller
   end
 
   assign out_of_range = !dt_q[2] || dt_q[4];
-  assign latch_set = (|async_q) || (|bleed_q);
+  assign segment_on = (|async_q) || (|bleed_q);
   assign unlock_level = !dt_q[1] || dt_q[5];
 
   // look up the ratios
@@ -144,16 +154,20 @@ module controller
   assign ratio = clamp_ratio(ratio_entry(RANGE, level));
   assign ratio_30 = clamp_ratio(ratio_entry(RANGE, LEVEL_DROOP_30));
 
-  // sum the present code and the latched segments
+  // sum the present code and the captured segments
+  // With segment 3 on, segments 1 and 2 are only chattering at their windows, so they
+  // are left out.
   logic [3:1][CODE_BITS-1:0] async_weight;
   logic [3:1][CODE_BITS-1:0] bleed_weight;
+  logic [3:1]                async_counted;
   logic [TOTAL_BITS-1:0]     total;
   logic [TOTAL_BITS:0]       async_sum;
   logic [TOTAL_BITS:0]       bleed_sum;
-  logic [TOTAL_BITS:0]       estimate_base;
+  logic [TOTAL_BITS:0]       estimate_sum;
 
-  assign async_weight = async_weights(RANGE);
-  assign bleed_weight = bleed_weights(RANGE);
+  assign async_weight = async_weights(SEL);
+  assign bleed_weight = bleed_weights(RANGE, SEL);
+  assign async_counted = async_q[3] ? 3'b100 : async_q;
 
   always_comb begin
     if (state == LOCK) total = {2'd0, code[CODE_BITS-1:FRACTION_BITS], 10'd0} + {7'd0, fine_count, 4'd0};
@@ -162,14 +176,22 @@ module controller
     async_sum = {1'b0, total};
     bleed_sum = '0;
     for (int segment = 1; segment <= 3; segment++) begin
-      if (async_q[segment]) async_sum = async_sum + {3'd0, async_weight[segment]};
+      if (async_counted[segment]) async_sum = async_sum + {3'd0, async_weight[segment]};
       if (bleed_q[segment]) bleed_sum = bleed_sum + {3'd0, bleed_weight[segment]};
     end
 
-    estimate_base = (async_sum > bleed_sum) ? async_sum - bleed_sum : '0;
-    if (level < LEVEL_IN_RANGE && estimate_base < (TOTAL_BITS + 1)'(ESTIMATE_FLOOR))
-      estimate_base = (TOTAL_BITS + 1)'(ESTIMATE_FLOOR);
+    estimate_sum = (async_sum > bleed_sum) ? async_sum - bleed_sum : '0;
   end
+
+  // Start a droop estimate below the floor from the floor. Every droop ratio is above
+  // 1, so the estimate never leaves less than the floor.
+  logic [CODE_BITS-1:0]  floor_value;
+  logic                  floor_start;
+  logic [TOTAL_BITS:0]   estimate_base;
+
+  assign floor_value = FLOOR_MIN << floor_doublings;
+  assign floor_start = level < LEVEL_IN_RANGE && estimate_sum < {3'd0, floor_value};
+  assign estimate_base = floor_start ? {3'd0, floor_value} : estimate_sum;
 
   // multiply by the ratio, truncate and saturate
   localparam int PRODUCT_BITS = TOTAL_BITS + RATIO_BITS + 1;
@@ -257,26 +279,22 @@ module controller
     last_up_next = last_up;
     wake_count_next = wake_count;
     armed_next = armed;
-    chatter_count_next = latch_set ? chatter_count + (chatter_count != 2'(CHATTER_CLOCKS)) : 2'd0;
-    if (chatter_count_next == 2'(CHATTER_CLOCKS)) armed_next = 1'b0;
     disable_count_next = disable_count;
     lock_phase_next = lock_phase;
     unlock_pending_next = unlock_pending;
     same_count_next = same_count;
-    clra_next = '0;
-    clrb_next = '0;
+    estimate_loaded = 1'b0;
+    sel_next = SEL;
     ena_next = 1'b1;
-    enw_next = 1'b1;
+    ens_next = 1'b0;
 
     if (state != OFF && !enable) begin
       // Power down at once but hold the comparator bias for two more clocks.
       state_next = OFF;
       code_next = '0;
       fine_next = '0;
-      clra_next = '1;
-      clrb_next = '1;
-      enw_next = 1'b0;
       armed_next = 1'b0;
+      sel_next = '0;
       disable_count_next = 2'd2;
     end else begin
       case (state)
@@ -284,14 +302,13 @@ module controller
           armed_next = 1'b0;
           code_next = '0;
           fine_next = '0;
-          clra_next = '1;
-          clrb_next = '1;
-          enw_next = 1'b0;
+          sel_next = '0;
           if (enable) begin
             state_next = WAKE;
             code_next = {START, 10'd0};
             wake_count_next = '0;
             disable_count_next = 2'd0;
+            ens_next = 1'b1;
           end else begin
             ena_next = disable_count > 2'd1;
             if (disable_count != 2'd0) disable_count_next = disable_count - 2'd1;
@@ -300,9 +317,7 @@ module controller
 
         WAKE: begin
           wake_count_next = wake_count + 4'd1;
-          clra_next = '1;
-          clrb_next = '1;
-          enw_next = 1'b0;
+          ens_next = 1'b1;
           if (wake_count == 4'(WAKE_CLOCKS - 3)) begin
             state_next = COARSE;
             gain_valid_next = 1'b0;
@@ -310,13 +325,16 @@ module controller
         end
 
         COARSE: begin
-          // Keep the windows off after wake-up until the loop first locks, because
+          // The first loop edge reads the strength code captured 190 ns after enable
+          // and holds the class until power-down.
+          if (ENS) sel_next = strength_select(RANGE, str_q);
+
+          // The windows stay off after wake-up until the loop first locks, because
           // from 0 V every window fires and async and bleeder take turns.
-          if (out_of_range || latch_set) begin
+          if (out_of_range || segment_on) begin
             code_next = estimate;
-            clra_next = clra_next | async_q;
-            clrb_next = clrb_next | bleed_q;
-            if (latch_set) gain_valid_next = 1'b0;
+            estimate_loaded = 1'b1;
+            if (segment_on) gain_valid_next = 1'b0;
           end else begin
             code_next = code_stepped;
             gain_exponent_next = gain_step_exponent;
@@ -331,19 +349,13 @@ module controller
               same_count_next = '0;
             end
           end
-          if (!armed_next) begin
-            clra_next = '1;
-            clrb_next = '1;
-            enw_next = 1'b0;
-          end
         end
 
         LOCK: begin
-          if (latch_set || (unlock_level && unlock_pending)) begin
+          if (segment_on || (unlock_level && unlock_pending)) begin
             state_next = COARSE;
             code_next = estimate;
-            clra_next = async_q;
-            clrb_next = bleed_q;
+            estimate_loaded = 1'b1;
             gain_valid_next = 1'b0;
           end else begin
             unlock_pending_next = unlock_level;
@@ -365,6 +377,27 @@ module controller
           end
         end
       endcase
+    end
+  end
+
+  // double the floor on consecutive floored estimates
+  assign floor_doublings_next = (estimate_loaded && floor_start)
+      ? floor_doublings + 3'(floor_doublings != 3'(FLOOR_DOUBLINGS)) : '0;
+
+  // Hold off each async segment that an estimate counted and clear each bleeder segment
+  // that it subtracted, until a capture after that edge shows the segment's own window
+  // low. Every segment is held clear while the windows are disarmed.
+  always_comb begin
+    if (!armed_next) begin
+      holda_next = '1;
+      clrb_next = '1;
+    end else begin
+      holda_next = estimate_loaded ? async_counted : '0;
+      clrb_next = estimate_loaded ? bleed_q : '0;
+      if (armed) begin
+        holda_next = holda_next | (HOLDA & droop_q);
+        clrb_next = clrb_next | (CLRB & rise_q);
+      end
     end
   end
 
@@ -392,17 +425,19 @@ module controller
       last_up <= 1'b0;
       wake_count <= '0;
       armed <= 1'b0;
-      chatter_count <= '0;
       disable_count <= '0;
       lock_phase <= 1'b0;
       unlock_pending <= 1'b0;
       same_count <= '0;
+      floor_doublings <= '0;
       COARSE_ON <= '0;
       FINE_ON <= '0;
-      CLRA <= '1;
+      HOLDA <= '1;
       CLRB <= '1;
+      SEL <= '0;
       ENA <= 1'b0;
       ENW <= 1'b0;
+      ENS <= 1'b0;
       LOCKED <= 1'b0;
     end else begin
       state <= state_next;
@@ -413,17 +448,19 @@ module controller
       last_up <= last_up_next;
       wake_count <= wake_count_next;
       armed <= armed_next;
-      chatter_count <= chatter_count_next;
       disable_count <= disable_count_next;
       lock_phase <= lock_phase_next;
       unlock_pending <= unlock_pending_next;
       same_count <= same_count_next;
+      floor_doublings <= floor_doublings_next;
       COARSE_ON <= thermometer(coarse_units_next);
       FINE_ON <= thermometer(fine_units_next);
-      CLRA <= clra_next;
+      HOLDA <= holda_next;
       CLRB <= clrb_next;
+      SEL <= sel_next;
       ENA <= ena_next;
-      ENW <= enw_next;
+      ENW <= armed_next;
+      ENS <= ens_next;
       LOCKED <= state_next == LOCK;
     end
   end

@@ -1,14 +1,15 @@
 // Controller wrapper for d_cosim
 module controller_cosim (
-  // The d_cosim shim shifts an int to reach each bit, so every port stays
-  // below 32 bits. All ports share one width class because Verilator sorts
-  // ports by class, and within a class it keeps their declared order.
-  input  logic [30:0] pins_in,
+  // The d_cosim shim shifts an int to reach each bit, so every port stays below 32
+  // bits. Verilator sorts ports by width class and keeps their declared order within
+  // a class, so the Makefile checks the order that the netlist expects.
+  input  logic [15:0] pins_in0,
+  input  logic [16:0] pins_in1,
   output logic [27:0] pins_out0,
   output logic [27:0] pins_out1,
   output logic [27:0] pins_out2,
   output logic [27:0] pins_out3,
-  output logic [24:0] pins_out4
+  output logic [28:0] pins_out4
 );
 
   logic        clk;
@@ -18,28 +19,34 @@ module controller_cosim (
   logic [6:0]  dt;
   logic [3:1]  droop;
   logic [3:1]  rise;
-  logic [3:1]  async_latch;
-  logic [3:1]  bleed_latch;
+  logic [3:1]  async_on;
+  logic [3:1]  bleed_on;
+  logic [1:0]  strength;
   logic [1:0]  range_select;
   logic [5:0]  start;
   logic [63:0] coarse_on;
   logic [63:0] fine_on;
-  logic [3:1]  clra;
+  logic [3:1]  holda;
   logic [3:1]  clrb;
+  logic [2:0]  select;
   logic        ena;
   logic        enw;
+  logic        ens;
   logic        locked;
 
-  // Unpack inputs. The shim takes the MSB of a port first, so each
-  // concatenation lists the nodes in the order of the d_cosim instance.
+  // Unpack inputs. The shim takes the MSB of a port first, so each concatenation
+  // lists the nodes in the order of the d_cosim instance. The 16-bit vector comes
+  // first in Verilator's order, so it takes the first 16 nodes.
   assign {clk, rst_n, enable, up,
           dt[0], dt[1], dt[2], dt[3], dt[4], dt[5], dt[6],
           droop[1], droop[2], droop[3],
-          rise[1], rise[2], rise[3],
-          async_latch[1], async_latch[2], async_latch[3],
-          bleed_latch[1], bleed_latch[2], bleed_latch[3],
+          rise[1], rise[2]} = pins_in0;
+  assign {rise[3],
+          async_on[1], async_on[2], async_on[3],
+          bleed_on[1], bleed_on[2], bleed_on[3],
+          strength[0], strength[1],
           range_select[0], range_select[1],
-          start[0], start[1], start[2], start[3], start[4], start[5]} = pins_in;
+          start[0], start[1], start[2], start[3], start[4], start[5]} = pins_in1;
 
   controller core (
     .CLK       (clk),
@@ -49,16 +56,19 @@ module controller_cosim (
     .DT        (dt),
     .DROOP     (droop),
     .RISE      (rise),
-    .ASYNC     (async_latch),
-    .BLEED     (bleed_latch),
+    .ASYNC     (async_on),
+    .BLEED     (bleed_on),
+    .STR       (strength),
     .RANGE     (range_select),
     .START     (start),
     .COARSE_ON (coarse_on),
     .FINE_ON   (fine_on),
-    .CLRA      (clra),
+    .HOLDA     (holda),
     .CLRB      (clrb),
+    .SEL       (select),
     .ENA       (ena),
     .ENW       (enw),
+    .ENS       (ens),
     .LOCKED    (locked)
   );
 
@@ -74,8 +84,9 @@ module controller_cosim (
   // pack outputs
   assign {pins_out0, pins_out1, pins_out2, pins_out3, pins_out4} =
       {coarse_listed, fine_listed,
-       clra[1], clra[2], clra[3],
+       holda[1], holda[2], holda[3],
        clrb[1], clrb[2], clrb[3],
-       ena, enw, locked};
+       select[0], select[1], select[2],
+       ena, enw, ens, locked};
 
 endmodule

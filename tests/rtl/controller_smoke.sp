@@ -45,7 +45,9 @@ rbleed1 low_source BLEED1 1k
 rbleed2 low_source BLEED2 1k
 rbleed3 low_source BLEED3 1k
 
-* RANGE = 1 and START = 20
+* typical strength, RANGE = 1 and START = 20
+rstr0 high_source STR0 1k
+rstr1 low_source STR1 1k
 rrange0 high_source RANGE0 1k
 rrange1 low_source RANGE1 1k
 rstart0 low_source START0 1k
@@ -56,7 +58,8 @@ rstart4 high_source START4 1k
 rstart5 low_source START5 1k
 
 xdut VIN 0 CLK RST_N EN UP DT0 DT1 DT2 DT3 DT4 DT5 DT6 DROOP1 DROOP2 DROOP3 RISE1 RISE2 RISE3
-+ ASYNC1 ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 RANGE0 RANGE1 START0 START1 START2 START3 START4 START5
++ ASYNC1 ASYNC2 ASYNC3 BLEED1 BLEED2 BLEED3 STR0 STR1 RANGE0 RANGE1 START0 START1 START2 START3
++ START4 START5
 + COARSE_ON0 COARSE_ON1 COARSE_ON2 COARSE_ON3 COARSE_ON4 COARSE_ON5 COARSE_ON6 COARSE_ON7
 + COARSE_ON8 COARSE_ON9 COARSE_ON10 COARSE_ON11 COARSE_ON12 COARSE_ON13 COARSE_ON14 COARSE_ON15
 + COARSE_ON16 COARSE_ON17 COARSE_ON18 COARSE_ON19 COARSE_ON20 COARSE_ON21 COARSE_ON22 COARSE_ON23
@@ -73,7 +76,7 @@ xdut VIN 0 CLK RST_N EN UP DT0 DT1 DT2 DT3 DT4 DT5 DT6 DROOP1 DROOP2 DROOP3 RISE
 + FINE_ON40 FINE_ON41 FINE_ON42 FINE_ON43 FINE_ON44 FINE_ON45 FINE_ON46 FINE_ON47
 + FINE_ON48 FINE_ON49 FINE_ON50 FINE_ON51 FINE_ON52 FINE_ON53 FINE_ON54 FINE_ON55
 + FINE_ON56 FINE_ON57 FINE_ON58 FINE_ON59 FINE_ON60 FINE_ON61 FINE_ON62 FINE_ON63
-+ CLRA1 CLRA2 CLRA3 CLRB1 CLRB2 CLRB3 ENA ENW LOCKED controller
++ HOLDA1 HOLDA2 HOLDA3 CLRB1 CLRB2 CLRB3 SEL0 SEL1 SEL2 ENA ENW ENS LOCKED controller
 
 .control
 set num_threads=1
@@ -90,16 +93,24 @@ while unit < 64
 end
 
 * sample after each edge
-meas tran clra_reset find v(clra1) at=2n
+meas tran holda_reset find v(holda1) at=20n
 meas tran ena_before find v(ena) at=120n
+meas tran ens_before find v(ens) at=120n
 meas tran ena_wake find v(ena) at=135n
+meas tran ens_wake find v(ens) at=135n
+meas tran ens_last_wake find v(ens) at=315n
+meas tran sel1_wake find v(sel1) at=315n
+meas tran ens_loop find v(ens) at=335n
+meas tran sel0_loop find v(sel0) at=335n
+meas tran sel1_loop find v(sel1) at=335n
+meas tran sel2_loop find v(sel2) at=335n
 meas tran coarse_start find coarse_units at=135n
 meas tran coarse_unit19 find v(coarse_on19) at=135n
 meas tran coarse_unit20 find v(coarse_on20) at=135n
-meas tran clra_wake find v(clra1) at=155n
+meas tran holda_wake find v(holda1) at=155n
 meas tran enw_wake find v(enw) at=155n
 meas tran enw_loop find v(enw) at=315n
-meas tran clra_loop find v(clra1) at=315n
+meas tran holda_loop find v(holda1) at=315n
 meas tran coarse_estimate find coarse_units at=335n
 meas tran fine_estimate find fine_units at=335n
 meas tran fine_unit37 find v(fine_on37) at=335n
@@ -112,10 +123,19 @@ meas tran enw_locked find v(enw) at=535n
 
 * compare with the expected codes
 let failures = 0
-if abs(ena_before) > 0.1
+if abs(holda_reset - vdd) > 0.1
   let failures = failures + 1
 end
-if abs(ena_wake - vdd) > 0.1
+if abs(ena_before) > 0.1 | abs(ens_before) > 0.1
+  let failures = failures + 1
+end
+if abs(ena_wake - vdd) > 0.1 | abs(ens_wake - vdd) > 0.1
+  let failures = failures + 1
+end
+if abs(ens_last_wake - vdd) > 0.1 | abs(sel1_wake) > 0.1
+  let failures = failures + 1
+end
+if abs(ens_loop) > 0.1 | abs(sel0_loop) > 0.1 | abs(sel1_loop - vdd) > 0.1 | abs(sel2_loop) > 0.1
   let failures = failures + 1
 end
 if abs(coarse_start - 20) > 0.1
@@ -127,10 +147,10 @@ end
 if abs(fine_unit37 - vdd) > 0.1 | abs(fine_unit38) > 0.1
   let failures = failures + 1
 end
-if abs(clra_wake - vdd) > 0.1 | abs(enw_wake) > 0.1
+if abs(holda_wake - vdd) > 0.1 | abs(enw_wake) > 0.1
   let failures = failures + 1
 end
-if abs(enw_loop) > 0.1 | abs(clra_loop - vdd) > 0.1 | abs(enw_locked - vdd) > 0.1
+if abs(enw_loop) > 0.1 | abs(holda_loop - vdd) > 0.1 | abs(enw_locked - vdd) > 0.1
   let failures = failures + 1
 end
 if abs(coarse_estimate - 23) > 0.1 | abs(fine_estimate - 38) > 0.1

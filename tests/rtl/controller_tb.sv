@@ -12,14 +12,17 @@ module controller_tb;
   logic [3:1]  RISE = '0;
   logic [3:1]  ASYNC = '0;
   logic [3:1]  BLEED = '0;
+  logic [1:0]  STR = 2'b01;
   logic [1:0]  RANGE = '0;
   logic [5:0]  START = '0;
   logic [63:0] COARSE_ON;
   logic [63:0] FINE_ON;
-  logic [3:1]  CLRA;
+  logic [3:1]  HOLDA;
   logic [3:1]  CLRB;
+  logic [2:0]  SEL;
   logic        ENA;
   logic        ENW;
+  logic        ENS;
   logic        LOCKED;
 
   controller dut (.*);
@@ -84,10 +87,14 @@ module controller_tb;
     #2;
   endtask
 
+  // Power up with a typical strength code, so SEL = RANGE + 1 from the first loop edge.
   task automatic power_up(input logic [5:0] start, input logic [1:0] range_select);
     START = start;
     RANGE = range_select;
+    STR = 2'b01;
     DT = DT_IN_RANGE;
+    DROOP = '0;
+    RISE = '0;
     ASYNC = '0;
     BLEED = '0;
     EN = 1'b1;
@@ -101,17 +108,17 @@ module controller_tb;
     tick();
   endtask
 
-  // check the windows off and every latch held clear
+  // check the windows off and every segment held clear
   task automatic check_held(input string name);
     check({name, " ENW"}, int'(ENW), 0);
-    check({name, " CLRA held"}, int'(CLRA), 7);
+    check({name, " HOLDA held"}, int'(HOLDA), 7);
     check({name, " CLRB held"}, int'(CLRB), 7);
   endtask
 
-  // check the windows armed with the given clears
-  task automatic check_armed(input string name, input logic [3:1] async_clear, input logic [3:1] bleed_clear);
+  // check the windows armed with the given holds and clears
+  task automatic check_armed(input string name, input logic [3:1] async_hold, input logic [3:1] bleed_clear);
     check({name, " ENW"}, int'(ENW), 1);
-    check({name, " CLRA"}, int'(CLRA), int'(async_clear));
+    check({name, " HOLDA"}, int'(HOLDA), int'(async_hold));
     check({name, " CLRB"}, int'(CLRB), int'(bleed_clear));
   endtask
 
@@ -125,7 +132,7 @@ module controller_tb;
       tick();
       clocks++;
       if (!LOCKED) begin
-        if (ENW !== 1'b0 || CLRA !== 3'b111 || CLRB !== 3'b111) early++;
+        if (ENW !== 1'b0 || HOLDA !== 3'b111 || CLRB !== 3'b111) early++;
         UP = !UP;
       end
     end while (!LOCKED && clocks < 10);
@@ -141,35 +148,31 @@ module controller_tb;
     halve_to_lock("START 1 at RANGE 3", 65);
   endtask
 
-  // run one estimate from a preloaded code before the first lock
+  // run one estimate from a preloaded code at the first loop edge
   task automatic estimate_case(input string name, input logic [5:0] start, input logic [1:0] range_select,
-                               input logic [6:0] dt_word, input logic [3:1] async_set,
-                               input logic [3:1] bleed_set, input int expected);
+                               input logic [6:0] dt_word, input int expected);
     $display("estimate: %s", name);
     power_up(start, range_select);
     DT = dt_word;
-    ASYNC = async_set;
-    BLEED = bleed_set;
     tick();
     check_code({name, " code"}, expected);
     check_held(name);
-    ASYNC = '0;
-    BLEED = '0;
     DT = DT_IN_RANGE;
     tick();
     check_held({name, " next clock"});
     power_down();
   endtask
 
-  // apply one clock of set latches once armed
-  task automatic latch_estimate(input string name, input logic [6:0] dt_word, input logic [3:1] async_set,
-                                input logic [3:1] bleed_set, input int expected);
+  // Apply one clock of segments on once armed. The windows stay low, so every hold
+  // and clear that the estimate raises falls at the next edge.
+  task automatic segment_estimate(input string name, input logic [6:0] dt_word, input logic [3:1] async_on,
+                                  input logic [3:1] bleed_on, input logic [3:1] async_hold, input int expected);
     DT = dt_word;
-    ASYNC = async_set;
-    BLEED = bleed_set;
+    ASYNC = async_on;
+    BLEED = bleed_on;
     tick();
     check_code({name, " code"}, expected);
-    check_armed(name, async_set, bleed_set);
+    check_armed(name, async_hold, bleed_on);
     check({name, " LOCKED"}, int'(LOCKED), 0);
     ASYNC = '0;
     BLEED = '0;
@@ -181,67 +184,115 @@ module controller_tb;
     #15 RST_N = 1'b1;
     repeat (4) tick();
 
-    // estimate arithmetic before the first lock
-    estimate_case("droop 30 mV at RANGE 1", 6'd20, 2'd1, DT_DROOP_30, 3'b000, 3'b000, 1510);
-    estimate_case("rise 60 mV at RANGE 0", 6'd40, 2'd0, DT_RISE_60, 3'b000, 3'b000, 1020);
-    estimate_case("ratio clamped at 0.25", 6'd40, 2'd0, DT_RISE_120, 3'b000, 3'b000, 640);
-    estimate_case("saturation at 63 + 1023/1024", 6'd40, 2'd0, DT_DROOP_120, 3'b000, 3'b000, 4095);
-    // an empty code starts from the floor of 128 LSBs: 128 x 282/128 = 282, 17 in 1/64 units
-    estimate_case("floor from an empty code at droop 120 mV", 6'd0, 2'd0, DT_DROOP_120, 3'b000, 3'b000, 17);
-    // (10 + 9.25 + 9.5) x 189/128 = 42.45 coarse units
-    estimate_case("async 2 and 3 at droop 120 mV", 6'd10, 2'd2, DT_DROOP_120, 3'b110, 3'b000, 2716);
+    // estimate arithmetic at the first loop edge
+    estimate_case("droop 30 mV at RANGE 1", 6'd20, 2'd1, DT_DROOP_30, 1510);
+    estimate_case("rise 60 mV at RANGE 0", 6'd40, 2'd0, DT_RISE_60, 1020);
+    estimate_case("ratio clamped at 0.25", 6'd40, 2'd0, DT_RISE_120, 640);
+    estimate_case("saturation at 63 + 1023/1024", 6'd40, 2'd0, DT_DROOP_120, 4095);
+    // an empty code starts from the floor of 2048 LSBs: 2048 x 282/128 = 4512
+    estimate_case("floor from an empty code at droop 120 mV", 6'd0, 2'd0, DT_DROOP_120, 282);
 
-    // Alternating decisions from a first gain of 1 or 1/2 coarse unit lock
-    // 688 or 336 code LSBs above START.
-    $display("armed clears at RANGE 0, lock exit on the bleeder");
+    // The floor doubles while each droop estimate starts from it, 2048 x 176/128 = 2816,
+    // then 4096, 8192, 16384 and 32768 times 176/128, and the code then grows by the
+    // ratio alone, 45056 x 176/128 = 61952, until it saturates.
+    $display("floor doubling from an empty code at RANGE 3");
+    power_up(6'd0, 2'd3);
+    DT = DT_DROOP_120;
+    tick(); check_code("floor of 2 units", 176);
+    tick(); check_code("floor of 4 units", 352);
+    tick(); check_code("floor of 8 units", 704);
+    tick(); check_code("floor of 16 units", 1408);
+    tick(); check_code("floor of 32 units", 2816);
+    tick(); check_code("code above the floor", 3872);
+    tick(); check_code("saturation", 4095);
+    check_held("floor doubling");
+    power_down();
+
+    // After two floored clocks (2816, 5632) an in-range clock steps the code down by 1/4
+    // unit to 5376, and the next droop starts from the code, 5376 x 176/128 = 7392,
+    // since the floor is back at 2 units.
+    $display("floor back at 2 units after a clock without one");
+    power_up(6'd0, 2'd3);
+    DT = DT_DROOP_120;
+    tick(); check_code("floor of 2 units", 176);
+    tick(); check_code("floor of 4 units", 352);
+    DT = DT_IN_RANGE; UP = 1'b0;
+    tick(); check_code("gain step of 1/4", 336);
+    DT = DT_DROOP_120;
+    tick(); check_code("droop from the code", 462);
+    power_down();
+
+    // armed holds and clears at RANGE 0, class 1, then no lockout on a segment
+    $display("armed holds at RANGE 0, lock exit on the bleeder");
     power_up(6'd10, 2'd0);
     halve_to_lock("RANGE 0", 683);
-    latch_estimate("saturation at 0 on all bleeders", DT_IN_RANGE, 3'b000, 3'b111, 0);
-    // 18 x 166/128 = 23.34
-    latch_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 1494);
-    // The third clock in a row with a latch set still applies its estimate,
-    // (23904 - 2468) x 51/128 = 8540 code LSBs, but disarms the windows.
-    $display("chatter: a third latched clock in a row disarms the windows");
-    DT = DT_RISE_60;
-    BLEED = 3'b010;
-    tick();
-    check_code("bleeder 2 at rise 60 mV code", 533);
-    check_held("bleeder 2 at rise 60 mV, third latched clock");
-    BLEED = '0;
+    check("class at RANGE 0, typical", int'(SEL), 1);
+    // 10928 - (2270 + 6809 + 37349) is below 0, and no floor applies in range
+    segment_estimate("saturation at 0 on all bleeders", DT_IN_RANGE, 3'b000, 3'b111, 3'b000, 0);
+    // 12800 x 166/128 = 16600
+    segment_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 3'b100, 1037);
+
+    $display("no lockout: twelve clocks with bleeder 1 on and its window high");
     DT = DT_IN_RANGE;
-    tick();
-    check_held("still disarmed before the next lock");
+    BLEED = 3'b001;
+    RISE = 3'b001;
+    for (int clock = 1; clock <= 12; clock++) begin
+      tick();
+      check($sformatf("ENW after %0d clocks", clock), int'(ENW), 1);
+      check($sformatf("CLRB after %0d clocks", clock), int'(CLRB), 1);
+    end
+    // 16600 less 2270 on each clock reaches 0 on the eighth
+    check_code("code after twelve estimates", 0);
+    check("not locked", int'(LOCKED), 0);
+    BLEED = '0;
+    tick(); check("CLRB held while RISE[1] is high", int'(CLRB), 1);
+    RISE = '0;
+    tick(); check_armed("released after RISE[1] falls", 3'b000, 3'b000);
     power_down();
     check_held("after power-down");
 
-    $display("armed clears at RANGE 2, lock exit on droop 60 mV");
+    // segment 3 leaves segments 1 and 2 out at RANGE 2, class 3
+    $display("armed holds at RANGE 2, lock exit on droop 60 mV");
     power_up(6'd10, 2'd2);
     halve_to_lock("RANGE 2", 661);
+    check("class at RANGE 2, typical", int'(SEL), 3);
     DT = DT_DROOP_60; tick(); check("one clock of droop 60 mV keeps lock", int'(LOCKED), 1);
     DT = DT_DROOP_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
     // 10576 x 159/128 = 13137 code LSBs
     check_code("estimate at droop 60 mV", 821);
     check_armed("kept on the exit", 3'b000, 3'b000);
-    // (13137 + 9472 + 9728) x 189/128 = 47747
-    latch_estimate("async 2 and 3 at droop 120 mV", DT_DROOP_120, 3'b110, 3'b000, 2984);
-    // 47747 - 24297 = 23450
-    latch_estimate("bleeder 3 in range", DT_IN_RANGE, 3'b000, 3'b100, 1465);
+    // (13137 + 7680) x 189/128 = 30737, segments 1 and 2 left out
+    segment_estimate("all async with segment 3 at droop 120 mV", DT_DROOP_120, 3'b111, 3'b000, 3'b100, 1921);
+    // (30737 + 1792 + 3840) x 189/128 = 53701, and HOLDA[3] falls since DROOP[3] was low
+    segment_estimate("async 1 and 2 at droop 120 mV", DT_DROOP_120, 3'b011, 3'b000, 3'b011, 3356);
+    // 53701 - 14174 = 39527
+    segment_estimate("bleeder 3 in range", DT_IN_RANGE, 3'b000, 3'b100, 3'b000, 2470);
     tick();
     check_armed("released", 3'b000, 3'b000);
     power_down();
 
-    $display("armed clears at RANGE 3, lock exit on rise 60 mV");
+    // holds and clears that wait for their windows at RANGE 3, class 4
+    $display("armed holds at RANGE 3, lock exit on rise 60 mV");
     power_up(6'd30, 2'd3);
     halve_to_lock("RANGE 3", 1963);
+    check("class at RANGE 3, typical", int'(SEL), 4);
     DT = DT_RISE_60; tick(); check("one clock of rise 60 mV keeps lock", int'(LOCKED), 1);
     DT = DT_RISE_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
     // 31408 x 104/128 = 25519
     check_code("estimate at rise 60 mV", 1594);
     check_armed("kept on the exit", 3'b000, 3'b000);
-    // 25519 + 256 - 290 = 25485
-    latch_estimate("async 1 against bleeder 1", DT_IN_RANGE, 3'b001, 3'b001, 1592);
-    tick();
-    check_armed("released", 3'b000, 3'b000);
+    // 25519 + 1536 - 659 = 26396
+    DROOP = 3'b001;
+    RISE = 3'b001;
+    segment_estimate("async 1 against bleeder 1", DT_IN_RANGE, 3'b001, 3'b001, 3'b001, 1649);
+    repeat (3) begin
+      tick();
+      check_armed("held while both windows are high", 3'b001, 3'b001);
+    end
+    DROOP = '0;
+    tick(); check_armed("HOLDA[1] falls after DROOP[1]", 3'b000, 3'b001);
+    RISE = '0;
+    tick(); check_armed("CLRB[1] falls after RISE[1]", 3'b000, 3'b000);
     power_down();
 
     // gain sizing and halving
@@ -260,8 +311,8 @@ module controller_tb;
     UP = 1'b1; tick(); check_code("reversal to 1/64", 1387);
     check("locked at 1/64", int'(LOCKED), 1);
     check_armed("lock entry", 3'b000, 3'b000);
-    // 22192 + 13312 - 1673 = 33831
-    latch_estimate("lock exit on async 2 and bleeder 2", DT_IN_RANGE, 3'b010, 3'b010, 2114);
+    // 22192 + 4864 - 3900 = 23156
+    segment_estimate("lock exit on async 2 and bleeder 2", DT_IN_RANGE, 3'b010, 3'b010, 3'b010, 1447);
     tick();
     check_armed("released", 3'b000, 3'b000);
     power_down();
@@ -287,17 +338,17 @@ module controller_tb;
     check_armed("locked on first step", 3'b000, 3'b000);
     power_down();
 
-    $display("gain kept through a brief exit, renewed on a latch");
+    $display("gain kept through a brief exit, renewed on a segment");
     power_up(6'd20, 2'd1);
     UP = 1'b1; tick(); check_code("first step of 1", 1344);
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1312);
     DT = DT_DROOP_30; tick(); check_code("estimate on exit", 1547);
     DT = DT_IN_RANGE; UP = 1'b0; tick(); check_code("gain 1/2 kept", 1515);
-    // 24252 + 512 = 24764
-    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1547);
+    // 24252 + 2304 = 26556
+    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1659);
     check_held("estimate with async 1");
-    // 24764 + 2048 = 26812
-    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1675);
+    // 26556 + 2048 = 28604
+    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1787);
     power_down();
 
     // fine shift register
@@ -335,7 +386,8 @@ module controller_tb;
     DT = DT_DROOP_60; UP = 1'b0; tick(); check_code("move down", 65);
     check("lock held after one clock", int'(LOCKED), 1);
     DT = DT_DROOP_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
-    check_code("estimate at droop 60 mV", 77);
+    // 1040 is below the floor, 2048 x 152/128 = 2432
+    check_code("estimate at droop 60 mV from the floor", 152);
     check_armed("DT[1] exit", 3'b000, 3'b000);
     power_down();
 
@@ -347,10 +399,14 @@ module controller_tb;
     check_armed("DT[5] exit", 3'b000, 3'b000);
     power_down();
 
-    $display("lock: unlock on a latch");
+    $display("lock: unlock on a segment");
     enter_lock();
-    // 1040 - 290 - 871 is below 0
-    latch_estimate("bleeders 1 and 2, floored at 0", DT_IN_RANGE, 3'b000, 3'b011, 0);
+    // 1040 - 659 - 1978 is below 0
+    segment_estimate("bleeders 1 and 2 in range, floored at 0", DT_IN_RANGE, 3'b000, 3'b011, 3'b000, 0);
+    power_down();
+    enter_lock();
+    // the same on a droop starts from the floor, 2048 x 140/128 = 2240
+    segment_estimate("bleeders 1 and 2 at droop 30 mV, from the floor", DT_DROOP_30, 3'b000, 3'b011, 3'b000, 140);
     power_down();
 
     // power-down and wake-up sequencing
@@ -362,47 +418,64 @@ module controller_tb;
     tick();
     check("ENW low at power-down", int'(ENW), 0);
     check("ENA held at power-down", int'(ENA), 1);
-    check("CLRA set at power-down", int'(CLRA), 7);
+    check("ENS low at power-down", int'(ENS), 0);
+    check("SEL cleared at power-down", int'(SEL), 0);
+    check("HOLDA set at power-down", int'(HOLDA), 7);
     check("CLRB set at power-down", int'(CLRB), 7);
     check_code("codes cleared at power-down", 0);
     tick(); check("ENA held one clock later", int'(ENA), 1);
     tick(); check("ENA low two clocks later", int'(ENA), 0);
     repeat (5) tick();
     check("ENA stays low", int'(ENA), 0);
-    check("CLRA held", int'(CLRA), 7);
+    check("HOLDA held", int'(HOLDA), 7);
     check_code("codes stay cleared", 0);
 
+    // The strength code changes during wake-up. Only the value at the capture 190 ns
+    // after the first edge, between the tenth and eleventh edges, reaches SEL.
     $display("wake-up sequence");
     START = 6'd12;
     RANGE = 2'd1;
+    STR = 2'b11;
     DT = DT_DROOP_30;
     EN = 1'b1;
     tick(); check("ENA low one clock after EN", int'(ENA), 0);
     tick(); check("ENA low two clocks after EN", int'(ENA), 0);
     tick();
     check("ENA at the first edge", int'(ENA), 1);
+    check("ENS at the first edge", int'(ENS), 1);
+    check("SEL at the first edge", int'(SEL), 0);
     check_code("START at the first edge", 768);
     check_held("first edge");
     for (int edge_number = 2; edge_number < controller_pkg::WAKE_CLOCKS; edge_number++) begin
       tick();
       check_held($sformatf("edge %0d", edge_number));
       check_code($sformatf("START held at edge %0d", edge_number), 768);
+      check($sformatf("ENS high at edge %0d", edge_number), int'(ENS), 1);
+      check($sformatf("SEL held at edge %0d", edge_number), int'(SEL), 0);
     end
+    STR = 2'b01;
+    #10 STR = 2'b11;
     tick();
     check_code("estimate at the first loop edge", 906);
     check_held("first loop edge");
+    check("ENS low at the first loop edge", int'(ENS), 0);
+    check("SEL from the capture at 190 ns", int'(SEL), 2);
     DT = DT_IN_RANGE;
     // 14496 + 688 = 15184
     halve_to_lock("wake-up", 949);
+    check("SEL held after a later strength change", int'(SEL), 2);
+    check("ENS stays low", int'(ENS), 0);
 
     $display("power-down during wake-up");
     power_down();
     EN = 1'b1;
     do tick(); while (!ENA);
+    check("ENS with ENA", int'(ENS), 1);
     EN = 1'b0;
     tick();
     tick();
     tick(); check("ENA held after EN low in wake-up", int'(ENA), 1);
+    check("ENS low after EN low in wake-up", int'(ENS), 0);
     check("ENW stays low", int'(ENW), 0);
     tick();
     tick(); check("ENA low after wake-up abort", int'(ENA), 0);

@@ -12,14 +12,17 @@ module reset_tb;
   logic [3:1]  RISE = '0;
   logic [3:1]  ASYNC = '0;
   logic [3:1]  BLEED = '0;
+  logic [1:0]  STR = 2'b01;
   logic [1:0]  RANGE = 2'd1;
   logic [5:0]  START = 6'd20;
   logic [63:0] COARSE_ON;
   logic [63:0] FINE_ON;
-  logic [3:1]  CLRA;
+  logic [3:1]  HOLDA;
   logic [3:1]  CLRB;
+  logic [2:0]  SEL;
   logic        ENA;
   logic        ENW;
+  logic        ENS;
   logic        LOCKED;
 
   controller dut (.*);
@@ -38,8 +41,8 @@ module reset_tb;
 
   // Icarus reports a concatenation as unknown even when every bit is known,
   // so the outputs are gathered in one vector first.
-  logic [136:0] outputs;
-  assign outputs = {COARSE_ON, FINE_ON, CLRA, CLRB, ENA, ENW, LOCKED};
+  logic [140:0] outputs;
+  assign outputs = {COARSE_ON, FINE_ON, HOLDA, CLRB, SEL, ENA, ENW, ENS, LOCKED};
   int unknown_clocks = 0;
 
   function automatic int count_ones(input logic [63:0] bits);
@@ -100,7 +103,9 @@ module reset_tb;
     end
     check("ENA in reset", int'(ENA), 0);
     check("ENW in reset", int'(ENW), 0);
-    check("CLRA in reset", int'(CLRA), 7);
+    check("ENS in reset", int'(ENS), 0);
+    check("SEL in reset", int'(SEL), 0);
+    check("HOLDA in reset", int'(HOLDA), 7);
     check("CLRB in reset", int'(CLRB), 7);
     check("LOCKED in reset", int'(LOCKED), 0);
     check("coarse units in reset", count_ones(COARSE_ON), 0);
@@ -119,16 +124,19 @@ module reset_tb;
     check("ENA rises within 10 clocks", int'(ENA), 1);
     $display("  ENA rose %0d clocks after release", edge_count);
     check("START preload with ENA", count_ones(COARSE_ON), 20);
+    check("ENS with ENA", int'(ENS), 1);
     check("ENW low at the first edge", int'(ENW), 0);
     for (int edge_number = 2; edge_number < controller_pkg::WAKE_CLOCKS; edge_number++) begin
       tick();
       check($sformatf("ENW low at edge %0d", edge_number), int'(ENW), 0);
-      check($sformatf("CLRA held at edge %0d", edge_number), int'(CLRA), 7);
+      check($sformatf("HOLDA held at edge %0d", edge_number), int'(HOLDA), 7);
       check($sformatf("code held at edge %0d", edge_number), count_ones(COARSE_ON), 20);
     end
     tick();
     check("estimate at the first loop edge", count_ones(COARSE_ON), 23);
     check("ENW low while out of range", int'(ENW), 0);
+    check("ENS low at the first loop edge", int'(ENS), 0);
+    check("SEL at the first loop edge", int'(SEL), 2);
 
     // random inputs, looking for unknowns
     $display("random inputs for 2000 clocks");
@@ -140,6 +148,7 @@ module reset_tb;
       RISE = 3'($random(seed));
       ASYNC = 3'($random(seed));
       BLEED = 3'($random(seed));
+      STR = 2'($random(seed));
       UP = 1'($random(seed));
       if (($random(seed) & 32'hff) == 0) EN = !EN;
     end
@@ -152,7 +161,9 @@ module reset_tb;
     #1;
     check("ENA cleared by reset", int'(ENA), 0);
     check("ENW cleared by reset", int'(ENW), 0);
-    check("CLRA set by reset", int'(CLRA), 7);
+    check("ENS cleared by reset", int'(ENS), 0);
+    check("SEL cleared by reset", int'(SEL), 0);
+    check("HOLDA set by reset", int'(HOLDA), 7);
     check("coarse units cleared by reset", count_ones(COARSE_ON), 0);
     repeat (3) tick();
     RST_N = 1'b1;
