@@ -58,6 +58,7 @@ meas tran off_before avg vsupply#branch from=50n to=99n
 meas tran off_after avg vsupply#branch from=800n to=1000n
 meas tran finger avg vfinger_src#branch from=800n to=1000n
 
+* Currents keep a sentinel of 1 A, since an idle current may come out either sign.
 let measured = vector(13)
 let measured[0] = ens_rise
 let measured[1] = ens_fall
@@ -68,10 +69,10 @@ let measured[5] = capture1
 let measured[6] = tap0
 let measured[7] = tap1
 let measured[8] = ref_level
-let measured[9] = -on_current
-let measured[10] = -off_before
-let measured[11] = -off_after
-let measured[12] = -finger
+let measured[9] = 0.5 - on_current
+let measured[10] = 0.5 - off_before
+let measured[11] = 0.5 - off_after
+let measured[12] = 0.5 - finger
 if vecmin(measured) lt 0
   echo "strength_monitor bench: a measure failed"
   print measured
