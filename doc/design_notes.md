@@ -92,3 +92,83 @@ Attempt 2 moved DROOP[3] to the DT[0] tap (k = 73, -123 mV), with the tap's divi
 The first full sign-off run showed V_OUT swinging between 0.44 and 1.29 V for the whole 2 mA plateau at ff_hot, and droops of 560 mV on a 0.5 to 2 mA step at both ff corners. At VIN 1.32 V and RANGE 3 the async segments and the bleeder are two to three times stronger than at ss, because RANGE fingers correct for VIN but not for process. With window latencies of about 1 ns, an async segment throws V_OUT past +150 mV, the bleeder's 45 mA throws it below -150 mV, and each cross-clear hands over to the other side. Every clock then saw a latch set and estimated from whichever state it caught, so the loop never locked, and each run took up to 34 CPU-minutes.
 
 The controller now disarms the windows after three clocks in a row with a latch set, and arms them again at the next lock, as it does after wake-up. The coarse loop alone then settles, as it does in the wakeup bench at ff (346 and 366 ns). The first excursion of such an event is not cured by this, so the droop and overshoot rows at ff stay open. Sizing the segments against process, not only VIN, is the next step.
+
+## Strength monitor and controller
+
+### Strength monitor
+
+The monitor (cells/strength_monitor.sp) gives the controller a thermometer code of the PMOS process, STR[1:0] = 00 slow, 01 typical and 11 fast, which it reads once during wake-up. A replica of the pass device, twelve fingers of 0.9 um at L = 0.13 um in series with their gates at VSS, carries 14 uA at tt into an NMOS diode. Two mirror outputs each pull half of that current from a tap of an rppd divider between VIN and VSS, and each tap is compared with VREF by a replica-biased comparator in the quantizer's style.
+
+A tap sits at a VIN - I R, so its comparator trips when I R = a VIN - VREF. The threshold therefore grows with VIN like (VIN - V0) with V0 = VREF/a, about 0.8 V, which follows the replica current from 1.1 to 1.32 V. The comparison is referred to VIN on purpose. A resistor from the replica to VSS compared with VREF gives a threshold that falls as VIN rises, so no ratio of resistors can make it track. The divider ratios (a = 0.613 for STR0 and 0.655 for STR1) and lengths come from a fit of the mirror current at ss, tt and ff, 0 and 85 C, 1.1, 1.2 and 1.32 V, each process with its own rppd corner, and the comparators' systematic offset is below 1 mV everywhere (scratch DC sweeps of VREF, 2026-12-22).
+
+With ENS low, every branch is cut by a switch. The replica's gate goes to VIN, the divider's foot opens, the taps rise to VIN, and the comparator outputs are driven low. The pass finger currents in the bench show the intent of the code. One 3 um finger at V_OUT = 0.85 V divided by 1.27 for each class of SEL = RANGE + STR0 + STR1 stays between 0.188 and 0.231 mA at every corner and supply below.
+
+| figure | meaning |
+|---|---|
+| str_code | STR0 + 2 STR1 at the end of the 300 ns enable window |
+| capture_code | the same, 190 ns after ENS, where the controller reads it |
+| settle_ns | last crossing of either output after ENS rises (0 when neither moved) |
+| tap_settle_ns | last time either tap left 1 mV of its final value |
+| str0_margin_mv, str1_margin_mv | tap distance from VREF, negative when the output disagrees |
+| on_ua, off_na | VIN current with ENS high, and the larger of the two ENS-low windows |
+| finger_ma, finger_class0_ma | one pass finger at V_OUT = 0.85 V, and that over 1.27^SEL |
+
+Results of the strength_monitor bench on the schematic, 2026-12-22 (build/sim/sm_final_first, sm_final_second and sm_final_vin):
+
+| corner | VIN | code | SEL | settle ns | margin STR0 / STR1 mV | on uA | off nA |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1.10 | 00 | 0 | 49.6 | 17.8 / 55.7 | 30.6 | 1.1 |
+| ss_hot | 1.10 | 00 | 0 | 67.1 | 11.9 / 49.3 | 31.6 | 1.7 |
+| tt | 1.20 | 01 | 3 | 11.8 | 13.2 / 23.3 | 48.5 | 1.6 |
+| ff_cold | 1.32 | 11 | 5 | 11.9 | 71.7 / 38.7 | 77.0 | 2.0 |
+| ff_hot | 1.32 | 11 | 5 | 11.0 | 58.5 / 26.4 | 73.3 | 6.2 |
+| ss_cold | 1.32 | 00 | 3 | 0 | 14.0 / 52.9 | 54.6 | 1.2 |
+| ss_hot | 1.32 | 00 | 3 | 0 | 20.9 / 60.1 | 52.3 | 1.7 |
+| tt | 1.10 | 01 | 1 | 34.0 | 14.9 / 20.9 | 37.8 | 1.6 |
+| tt | 1.32 | 01 | 4 | 12.4 | 17.9 / 18.7 | 63.8 | 1.7 |
+| ff_cold | 1.10 | 11 | 2 | 11.6 | 53.2 / 19.9 | 46.0 | 1.7 |
+| ff_hot | 1.10 | 11 | 2 | 11.0 | 56.9 / 24.2 | 45.9 | 5.5 |
+
+The capture code equals the final code in every run. At ss the outputs rise for about 40 ns after ENS, because the bias node D settles after the taps, and fall back once it has. The controller reads them 190 ns after ENS, so this does not reach SEL.
+
+The rppd corner is tied to the MOS corner in the sign-off set (ss with wcs, ff with bcs), and in that pairing it works against the monitor, since a 10% higher resistance makes a slow replica look stronger. The fit absorbs it. An rppd corner that is not tied moves the typical code by one class, which you should keep in mind for silicon. Scratch reruns of the bench with the rppd corner swapped gave:
+
+| run | code | margin STR0 / STR1 mV |
+|---|---|---|
+| tt, rppd wcs | 11 | 37.6 / 2.7 |
+| tt, rppd bcs | 00 | 11.5 / 49.4 |
+| ss_cold and ss_hot, rppd bcs | 00 | 46.9 and 42.1 / 86.3 and 81.2 |
+| ff_cold and ff_hot, rppd wcs | 11 | 147.6 and 124.1 / 120.9 and 99.8 |
+
+Mismatch is not a row yet. Thirty fixed-seed samples (build/sim/sm_final_mismatch) gave the right code in 30 of 30 at tt and 29 of 30 at ss_hot, with the taps spread by 2.6 to 3.9 mV sigma. The miss, ss_hot sample 30, has its tap 11.6 mV on the slow side, and the first stage's offset brings its output within 31 mV of D, where the second stage decides the wrong way. Larger first stages would cure it but need more bias current, because at ss the bias node already takes most of the settling time.
+
+### Controller
+
+The controller takes STR[1:0] and drives HOLDA[3:1], SEL[2:0] and ENS. Every table that depends on the segment cells is in rtl/controller_pkg.sv.
+
+| rule | behaviour |
+|---|---|
+| capture | DT, DROOP, RISE, ASYNC, BLEED and STR are captured in one falling-edge bank |
+| wake-up | ENA and ENS rise at the edge that loads START. At the eleventh edge the coarse loop starts, SEL = RANGE + STR0 + STR1 is loaded from the capture 190 ns after the first edge, and ENS falls |
+| SEL | held from the eleventh edge until power-down, and 0 otherwise |
+| ENW | rises at the first lock and stays high until power-down. There is no chatter lockout |
+| estimate | C_tot = code (+ fine in LOCK) + counted async weights - captured bleeder weights, times the ratio. With segment 3 captured on, segments 1 and 2 are not counted |
+| floor | a droop estimate whose C_tot is below the floor starts from it. The floor is 2 coarse units and doubles, up to 32, on each consecutive clock that starts from it, and returns to 2 after any other clock |
+| HOLDA, CLRB | rise at an estimate edge for each counted async segment and each subtracted bleeder segment, and fall at the first rising edge after a capture that shows their own DROOP[k] or RISE[k] low. All are high while ENW is low |
+
+The floor rule reads "below the floor" where the plan says "below two coarse units", because the plan also requires that an estimate never leaves less than the floor on a droop, which only matters once the floor has doubled. Every droop ratio is above 1, so a floored estimate always ends above the floor.
+
+The async weights are the enabled finger count over four (one coarse unit is four 3 um fingers), and the bleeder weights are the design sink current over one coarse unit's current at V_SD = V_DO. Both are placeholders until the segment cells exist. They assume the design currents at every class (3.3, 6.6 and 13.6 mA async at V_OUT = 0.85 V, 1.1, 3.3 and 18.1 mA bleeder at 1.05 V, taken as the current near 1.0 V) and finger currents from schematic operating points at ss, tt and ff (scratch, 2026-12-22, mean of 0 and 85 C at ss and ff). A class is the mean finger current of its RANGE and process pairs at V_OUT = 0.85 V, 0.213, 0.273, 0.350, 0.447, 0.556 and 0.683 mA for SEL 0 to 5, with 6 and 7 a factor of 1.27 further.
+
+The d_cosim wrapper has 33 input and 141 output bits. Two input vectors of 17 bits or more would need 34, so the inputs are split 16 and 17. Verilator lists the 16-bit vector first because it is of a smaller width class, so that vector takes the first 16 nodes of the instance (CLK to RISE2). The outputs are four vectors of 28 bits and one of 29. `make controller` checks the order.
+
+controller_tb (394 checks) and reset_tb (55 checks) pass in Icarus, and controller_smoke passes in ngspice. Six planted slips were each caught by controller_tb in a scratch copy: counting segments 1 and 2 with segment 3, a floor that never doubles, HOLDA without its hold term, SEL from the live STR pins, a capture flop that holds STR, and ENS held low at wake-up.
+
+### Design failures
+
+- A single 3 um replica finger left the slow and typical codes only 7% apart at 1.32 V (ss_cold with rppd wcs against tt), about plus or minus 3.5% for each comparator. A stack of fingers of the same length separates the corners better (9 to 11%), and each comparator got its own divider ratio instead of a shared one.
+- The divider foot was named B and the bias replica's drain b. SPICE names are not case sensitive, so the two nodes were one, the bias node D sat at 7 mV and both comparators read strong at tt. The foot is now named bottom.
+- A stack of two 0.3 um NMOS switches on the bias replica's drain passed D at 0.68 V with only 0.64 V of gate drive and dropped 0.4 to 0.6 V. The replica ran in triode and the comparators were 30 mV off, which read tt as 11. A smaller bias current lowered D first, and the switch then moved to the source as a PMOS, repeated in every first stage so the drops match.
+- The second replica's PMOS of 0.3/0.3 um with its gate at D near 0.37 V carried so much current that its switch dropped 0.6 V and it ran in triode, which read tt as 00. It is now 0.3/1 um against a 0.6/0.5 um diode, and D2 sits near 0.4 V.
+- ENS low drew 74 nA at ff_hot, against 10 nA. A long lv NMOS leaks 8 to 13 nA/um at ff, 85 C and 1.32 V (1.9 nA/um at minimum length), and the mirror outputs, second-stage loads, enable switches and output buffers each held the full supply. Drain switches on the mirror outputs and second-stage loads, two-device stacks on every enable switch and one output stage per comparator brought it to 6.2 nA.
+- Four fingers of 0.3 um and first stages of about 1 um2 read 6 of 30 tt mismatch samples wrong (taps spread 6.7 mV sigma). Twelve fingers of 0.9 um, 8 um2 mirror outputs and 4 um2 first-stage devices with matched source switches reduced it to the one ss_hot miss above. First stages of 8 um2 slowed settling at ss_hot to 117 ns and were not kept.
