@@ -99,7 +99,7 @@ The controller now disarms the windows after three clocks in a row with a latch 
 
 The monitor (cells/strength_monitor.sp) gives the controller a thermometer code of the PMOS process, STR[1:0] = 00 slow, 01 typical and 11 fast, which it reads once during wake-up. A replica of the pass device, twelve fingers of 0.9 um at L = 0.13 um in series with their gates at VSS, carries 14 uA at tt into an NMOS diode. Two mirror outputs each pull half of that current from a tap of an rppd divider between VIN and VSS, and each tap is compared with VREF by a replica-biased comparator in the quantizer's style.
 
-A tap sits at a VIN - I R, so its comparator trips when I R = a VIN - VREF. The threshold therefore grows with VIN like (VIN - V0) with V0 = VREF/a, about 0.8 V, which follows the replica current from 1.1 to 1.32 V. The comparison is referred to VIN on purpose. A resistor from the replica to VSS compared with VREF gives a threshold that falls as VIN rises, so no ratio of resistors can make it track. The divider ratios (a = 0.613 for STR0 and 0.655 for STR1) and lengths come from a fit of the mirror current at ss, tt and ff, 0 and 85 C, 1.1, 1.2 and 1.32 V, each process with its own rppd corner, and the comparators' systematic offset is below 1 mV everywhere (scratch DC sweeps of VREF, 2026-12-22).
+A tap sits at a VIN - I R, so its comparator trips when I R = a VIN - VREF. The threshold therefore grows with VIN like (VIN - V0) with V0 = VREF/a, about 0.8 V, which follows the replica current from 1.1 to 1.32 V. The comparison is referred to VIN on purpose. A resistor from the replica to VSS compared with VREF gives a threshold that falls as VIN rises, so no ratio of resistors can make it track. The divider ratios (a = 0.613 for STR0 and 0.655 for STR1) and lengths come from a fit of the mirror current at ss, tt and ff, 0 and 85 C, 1.1, 1.2 and 1.32 V, each process with its own rppd corner, and the comparators' systematic offset is at most 1.0 mV at every one of those points (scratch DC sweeps of VREF, 2026-12-22).
 
 With ENS low, every branch is cut by a switch. The replica's gate goes to VIN, the divider's foot opens, the taps rise to VIN, and the comparator outputs are driven low. The pass finger currents in the bench show the intent of the code. One 3 um finger at V_OUT = 0.85 V divided by 1.27 for each class of SEL = RANGE + STR0 + STR1 stays between 0.188 and 0.231 mA at every corner and supply below.
 
@@ -129,7 +129,7 @@ Results of the strength_monitor bench on the schematic, 2026-12-22 (build/sim/sm
 | ff_cold | 1.10 | 11 | 2 | 11.6 | 53.2 / 19.9 | 46.0 | 1.7 |
 | ff_hot | 1.10 | 11 | 2 | 11.0 | 56.9 / 24.2 | 45.9 | 5.5 |
 
-The capture code equals the final code in every run. At ss the outputs rise for about 40 ns after ENS, because the bias node D settles after the taps, and fall back once it has. The controller reads them 190 ns after ENS, so this does not reach SEL.
+The capture code equals the final code in every run. At ss STR0 goes high soon after ENS and falls back 50 ns (ss_cold) and 67 ns (ss_hot) after it, because the bias node D settles after the taps. The controller reads the code 190 ns after ENS, so this does not reach SEL.
 
 The rppd corner is tied to the MOS corner in the sign-off set (ss with wcs, ff with bcs), and in that pairing it works against the monitor, since a 10% higher resistance makes a slow replica look stronger. The fit absorbs it. An rppd corner that is not tied moves the typical code by one class, which you should keep in mind for silicon. Scratch reruns of the bench with the rppd corner swapped gave:
 
@@ -169,6 +169,6 @@ controller_tb (394 checks) and reset_tb (55 checks) pass in Icarus, and controll
 - A single 3 um replica finger left the slow and typical codes only 7% apart at 1.32 V (ss_cold with rppd wcs against tt), about plus or minus 3.5% for each comparator. A stack of fingers of the same length separates the corners better (9 to 11%), and each comparator got its own divider ratio instead of a shared one.
 - The divider foot was named B and the bias replica's drain b. SPICE names are not case sensitive, so the two nodes were one, the bias node D sat at 7 mV and both comparators read strong at tt. The foot is now named bottom.
 - A stack of two 0.3 um NMOS switches on the bias replica's drain passed D at 0.68 V with only 0.64 V of gate drive and dropped 0.4 to 0.6 V. The replica ran in triode and the comparators were 30 mV off, which read tt as 11. A smaller bias current lowered D first, and the switch then moved to the source as a PMOS, repeated in every first stage so the drops match.
-- The second replica's PMOS of 0.3/0.3 um with its gate at D near 0.37 V carried so much current that its switch dropped 0.6 V and it ran in triode, which read tt as 00. It is now 0.3/1 um against a 0.6/0.5 um diode, and D2 sits near 0.4 V.
+- The second replica's PMOS of 0.3/0.3 um with its gate at D near 0.37 V carried so much current that its switch dropped 0.46 V and it ran in triode, which read tt as 00. It is now 0.3/1 um against a 0.6/0.5 um diode, and D2 sits near 0.4 V.
 - ENS low drew 74 nA at ff_hot, against 10 nA. A long lv NMOS leaks 8 to 13 nA/um at ff, 85 C and 1.32 V (1.9 nA/um at minimum length), and the mirror outputs, second-stage loads, enable switches and output buffers each held the full supply. Drain switches on the mirror outputs and second-stage loads, two-device stacks on every enable switch and one output stage per comparator brought it to 6.2 nA.
 - Four fingers of 0.3 um and first stages of about 1 um2 read 6 of 30 tt mismatch samples wrong (taps spread 6.7 mV sigma). Twelve fingers of 0.9 um, 8 um2 mirror outputs and 4 um2 first-stage devices with matched source switches reduced it to the one ss_hot miss above. First stages of 8 um2 slowed settling at ss_hot to 117 ns and were not kept.
