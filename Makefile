@@ -13,18 +13,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 DEMO_DIR := build/demo
 
-.PHONY: all test demo pytest signoff pending controller controller-smoke rtl-test rtl-lint
+.PHONY: all test demo pytest signoff pending controller controller-smoke rtl-test rtl-lint layout
 
-all: controller
+all: controller layout
 
 # everything that CI runs
-test: controller rtl-test controller-smoke pytest signoff pending
+test: controller layout rtl-test controller-smoke pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v
 
 # every configuration, whole; a FAIL stops make, OPEN and PASS do not
-signoff: controller
+signoff: controller layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $$(nproc) || exit 1; \
@@ -40,6 +40,18 @@ demo: controller
 	$(PYTHON) scripts/plot_step.py $(DEMO_DIR)/spec/load_step/tt_i_high_0.02_i_low_0.0005/load_step.txt $(DEMO_DIR)/load_step_tt.png
 
 controller: $(CONTROLLER_DIR)/controller.so
+
+# quantizer layout from the kit's PCells; the GDS is built, never committed
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/quantizer.gds
+
+build/layout/quantizer.gds: scripts/draw_quantizer.py
+	mkdir -p build/layout
+	rm -f $@
+	QUANTIZER_GDS=$@ klayout -zz -r scripts/draw_quantizer.py
+	test -f $@
 
 # vlnggen names its output after the first .v file, so the wrapper is copied as controller.v
 $(CONTROLLER_DIR)/controller.so: $(RTL) $(COSIM)
