@@ -13,7 +13,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 DEMO_DIR := build/demo
 
-.PHONY: all test demo pytest signoff pending controller controller-smoke rtl-test rtl-lint layout
+.PHONY: all test demo pytest signoff pending controller controller-smoke rtl-test rtl-lint layout \
+	review-runs crossings
 
 all: controller layout
 
@@ -40,6 +41,22 @@ demo: controller
 	$(PYTHON) scripts/plot_step.py $(DEMO_DIR)/spec/load_step/tt_i_high_0.02_i_low_0.0005/load_step.txt $(DEMO_DIR)/load_step_tt.png
 
 controller: $(CONTROLLER_DIR)/controller.so
+
+# recorded whole-circuit runs of the design review, outside CI (about 14 runs of 5 CPU-minutes)
+review-runs: controller layout
+	scripts/review_runs.sh
+
+# block benches once at the range crossings, outside CI; a missed row is printed, not fatal
+CROSSING_BENCHES := pass_units quantizer window_detector lock_comparator bleeder segments strength_monitor
+CROSSING_CORNERS := ff_hot_low ff_wcs ss_bcs
+crossings: controller layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "crossings: $$bench at $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+			> build/crossings/$$bench-$$corner.log 2>&1; \
+		grep -E "^$$bench |^row |Traceback|rror" build/crossings/$$bench-$$corner.log; \
+	done; done
 
 # quantizer layout from the kit's PCells; the GDS is built, never committed
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -5,12 +5,12 @@
 * a copy of the second replica, so it balances at X = D whatever its size
 xgain Y X VIN VIN sg13_lv_pmos w=0.6u l=0.2u
 xload Y D2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xyoff Y ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xyoff Y ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * logic threshold and output
 * strong NMOS puts the trip point near D2, which tracks it over corners
 xthn Z Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xthp Z Y VIN VIN sg13_lv_pmos w=0.15u l=0.3u
+xthp Z Y VIN VIN sg13_lv_pmos w=0.3u l=0.6u
 xdrn DT Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdrp DT Z VIN VIN sg13_lv_pmos w=0.6u l=0.13u
 .ends quantizer_lttc
@@ -209,52 +209,37 @@ xdummy2 VSS VSS VSS rppd w=1u l=1.25u
 * it the 12.5 kOhm tap source and about 270 fF of gates delay the taps by 2.3 to 2.8 ns on a
 * 50 mV/ns ramp.
 xcu75 VOUT TAPL3 cap_cmim w=12.45u l=12.45u
-xcd75 TAPL3 VSS cap_cmim w=10.13u l=10.13u
+xcd75 VSS TAPL3 cap_cmim w=10.13u l=10.13u
 xcu73 VOUT tap0 cap_cmim w=8.67u l=8.67u
-xcd73 tap0 VSS cap_cmim w=6.22u l=6.22u
+xcd73 VSS tap0 cap_cmim w=6.22u l=6.22u
 xcu71 VOUT TAPL2 cap_cmim w=12.11u l=12.11u
-xcd71 TAPL2 VSS cap_cmim w=10.53u l=10.53u
+xcd71 VSS TAPL2 cap_cmim w=10.53u l=10.53u
 xcu68 VOUT tap1 cap_cmim w=8.36u l=8.36u
-xcd68 tap1 VSS cap_cmim w=6.62u l=6.62u
+xcd68 VSS tap1 cap_cmim w=6.62u l=6.62u
 xcu67 VOUT TAPL1 cap_cmim w=11.76u l=11.76u
-xcd67 TAPL1 VSS cap_cmim w=10.92u l=10.92u
+xcd67 VSS TAPL1 cap_cmim w=10.92u l=10.92u
 xcu66 VOUT tap2 cap_cmim w=8.24u l=8.24u
-xcd66 tap2 VSS cap_cmim w=6.77u l=6.77u
+xcd66 VSS tap2 cap_cmim w=6.77u l=6.77u
 xcu64 VOUT tap3 cap_cmim w=9.95u l=9.95u
-xcd64 tap3 VSS cap_cmim w=8.03u l=8.03u
+xcd64 VSS tap3 cap_cmim w=8.03u l=8.03u
 xcu62 VOUT tap4 cap_cmim w=7.98u l=7.98u
-xcd62 tap4 VSS cap_cmim w=7.07u l=7.07u
+xcd62 VSS tap4 cap_cmim w=7.07u l=7.07u
 xcu61 VOUT TAPH1 cap_cmim w=11.22u l=11.22u
-xcd61 TAPH1 VSS cap_cmim w=11.48u l=11.48u
+xcd61 VSS TAPH1 cap_cmim w=11.48u l=11.48u
 xcu60 VOUT tap5 cap_cmim w=7.85u l=7.85u
-xcd60 tap5 VSS cap_cmim w=7.22u l=7.22u
+xcd60 VSS tap5 cap_cmim w=7.22u l=7.22u
 xcu58 VOUT TAPH2 cap_cmim w=10.94u l=10.94u
-xcd58 TAPH2 VSS cap_cmim w=11.74u l=11.74u
+xcd58 VSS TAPH2 cap_cmim w=11.74u l=11.74u
 xcu57 VOUT tap6 cap_cmim w=7.65u l=7.65u
-xcd57 tap6 VSS cap_cmim w=7.43u l=7.43u
+xcd57 VSS tap6 cap_cmim w=7.43u l=7.43u
 xcu56 VOUT TAPH3 cap_cmim w=10.75u l=10.75u
-xcd56 TAPH3 VSS cap_cmim w=11.92u l=11.92u
+xcd56 VSS TAPH3 cap_cmim w=11.92u l=11.92u
 
-* estimated tap wiring until drawn
-cw75 TAPL3 VSS 2f
-cw73 tap0 VSS 2f
-cw71 TAPL2 VSS 2f
-cw68 tap1 VSS 2f
-cw67 TAPL1 VSS 2f
-cw66 tap2 VSS 2f
-cw64 tap3 VSS 2f
-cw62 tap4 VSS 2f
-cw61 TAPH1 VSS 2f
-cw60 tap5 VSS 2f
-cw58 TAPH2 VSS 2f
-cw57 tap6 VSS 2f
-cw56 TAPH3 VSS 2f
 
 * lock comparator feed
 * 10 kOhm and its own divider keep StrongARM kickback off tap3. The divider counts 5 fF of
 * comparator input.
 xfbr tap3 FB VSS rppd w=0.5u l=19u
 xfbu VOUT FB cap_cmim w=8.11u l=8.11u
-xfbd FB VSS cap_cmim w=7.82u l=7.82u
-cwfb FB VSS 2f
+xfbd VSS FB cap_cmim w=7.82u l=7.82u
 .ends quantizer
