@@ -15,7 +15,7 @@ LAYERS = {
 TEXT = {"m3": (30, 25), "tm1": (126, 25)}
 
 TRACK_PITCH = 0.6
-SLOT_GAP = 0.6
+SLOT_GAP = 1.0
 UNIT_PITCH = 1.85
 
 # Devices of cells/quantizer.sp: name, finger width, length, fingers, drain, gate, source.
@@ -28,28 +28,32 @@ NMOS = [
     ("xrep2s", 1.0, 0.13, 1, "r2", "ENA", "D2"),
     ("xrep2n", 0.3, 0.5, 1, "D2", "D2", "VSS"),
     ("xrepn", 1.0, 8.0, 2, "D", "D", "VSS"),
-    ("xld3", 1.0, 8.0, 2, "x3", "D", "VSS"),
 ]
 PMOS = [
     ("xenap", 0.6, 0.13, 1, "ENAB", "ENA", "VIN"),
     ("xrepsp", 2.0, 0.13, 4, "r1", "ENAB", "D"),
     ("xrep2p", 0.6, 0.2, 1, "r2", "D", "VIN"),
 ]
-for index in (0, 1, 2, 4, 5, 6):
-    NMOS.append((f"xld{index}", 1.0, 8.0, 1, f"x{index}", "D", "VSS"))
-    PMOS.append((f"xin{index}", 1.5, 2.0, 1, f"x{index}", f"tap{index}", "VIN"))
-for index in range(7):
-    NMOS += [
+
+# One group a comparator, its NMOS and PMOS parts starting at the same x, so that its inner
+# nets stay short. The centre comparator comes first, next to the common-centroid group that
+# holds its input device.
+GROUPS = []
+for index in (3, 0, 1, 2, 4, 5, 6):
+    nmos = [(f"xld{index}", 1.0, 8.0, 2 if index == 3 else 1, f"x{index}", "D", "VSS")]
+    pmos = [] if index == 3 else [(f"xin{index}", 1.5, 2.0, 1, f"x{index}", f"tap{index}", "VIN")]
+    nmos += [
         (f"xload{index}", 0.3, 0.5, 1, f"y{index}", "D2", "VSS"),
         (f"xyoff{index}", 0.3, 0.13, 1, f"y{index}", "ENAB", "VSS"),
         (f"xthn{index}", 0.6, 0.13, 1, f"z{index}", f"y{index}", "VSS"),
         (f"xdrn{index}", 0.3, 0.13, 1, f"DT{index}", f"z{index}", "VSS"),
     ]
-    PMOS += [
+    pmos += [
         (f"xgain{index}", 0.6, 0.2, 1, f"y{index}", f"x{index}", "VIN"),
         (f"xthp{index}", 0.3, 0.6, 1, f"z{index}", f"y{index}", "VIN"),
         (f"xdrp{index}", 0.6, 0.13, 1, f"DT{index}", f"z{index}", "VIN"),
     ]
+    GROUPS.append((nmos, pmos))
 
 # Replica and centre input as A B B A between dummies, since their match sets the centre
 # threshold.
@@ -74,11 +78,14 @@ CAPS = [("TAPL3", 12.45, 10.13), ("tap0", 8.67, 6.22), ("TAPL2", 12.11, 10.53), 
         ("TAPH1", 11.22, 11.48), ("tap5", 7.85, 7.22), ("TAPH2", 10.94, 11.74), ("tap6", 7.65, 7.43),
         ("TAPH3", 10.75, 11.92), ("FB", 8.11, 7.82)]
 
-# channel tracks from the bottom; VOUT lowest, because it is reached from below at x > 0
+# channel tracks from the bottom; VOUT lowest, because it is reached from below at x > 0. The
+# comparators' inner nets share four tracks, one net a group, since their groups do not overlap.
+# X lies next to the PMOS row, where most of its stubs start, because every fF of wiring on X
+# slows a comparator, and 13 fF had slowed the extracted centre one from 3 to 13 ns.
+LOCAL = {f"{kind}{index}": kind for kind in ("x", "y", "z", "DT") for index in range(7)}
 TRACKS = ["VOUT", "VSS", "FB", "TAPL1", "TAPL2", "TAPL3", "TAPH1", "TAPH2", "TAPH3"] + \
-    [f"tap{index}" for index in range(7)] + \
-    ["VIN", "VREF", "ENA", "ENAB", "D", "D2", "r1", "r2"] + [f"x{index}" for index in range(7)] + \
-    [f"y{index}" for index in range(7)] + [f"z{index}" for index in range(7)] + [f"DT{index}" for index in range(7)]
+    [f"tap{index}" for index in range(7)] + ["VREF", "D", "D2", "r1", "r2", "ENA", "DT", "ENAB"] + \
+    ["z", "VIN", "y", "x"]
 PORTS = ["VIN", "VSS", "VOUT", "VREF", "ENA", "FB", "TAPL1", "TAPL2", "TAPL3", "TAPH1", "TAPH2", "TAPH3"] + \
     [f"DT{index}" for index in range(7)]
 
@@ -144,7 +151,9 @@ class Channel:
 
     def __init__(self, drawing, bottom):
         self.drawing = drawing
-        self.y = {net: bottom + TRACK_PITCH * (number + 0.5) for number, net in enumerate(TRACKS)}
+        rows = {name: bottom + TRACK_PITCH * (number + 0.5) for number, name in enumerate(TRACKS)}
+        self.y = {net: rows[row] for net, row in LOCAL.items()}
+        self.y.update({net: y for net, y in rows.items() if net not in ("x", "y", "z", "DT")})
         self.bottom = bottom
         self.top = bottom + TRACK_PITCH * len(TRACKS)
         self.used = []
@@ -160,11 +169,23 @@ class Channel:
         self.drawing.vertical(layer, x, y, track)
         self.drawing.via(2 if layer == "m2" else 3, x, track, pads=False)
 
-    def draw(self, left, right):
+    def draw(self):
+        """Each track runs only between its outermost stubs, because a track across the whole
+        block put about 90 fF on every comparator's inner nodes and slowed the extracted
+        comparators to about 40 ns."""
+        spans = {}
         for net, y in self.y.items():
+            places = [x for stub_net, x, *_ in self.used if stub_net == net]
+            if not places:
+                sys.exit(f"draw_quantizer: the {net} track has no stub")
+            spans[net] = (min(places) - 0.2, max(places) + 0.2, y)
+        for net, (left, right, y) in spans.items():
+            for other, (other_left, other_right, other_y) in spans.items():
+                if other != net and other_y == y and other_left < right + 0.25 and left < other_right + 0.25:
+                    sys.exit(f"draw_quantizer: the {net} and {other} tracks meet")
             self.drawing.box("m3", left, y - 0.1, right, y + 0.1)
             if net in PORTS:
-                self.drawing.label("m3", net, left + 0.5, y)
+                self.drawing.label("m3", net, left + 0.1, y)
 
 
 def transistor(drawing, channel, kind, width, length, x, edge, upward, drain, gate, source):
@@ -203,20 +224,26 @@ def transistor(drawing, channel, kind, width, length, x, edge, upward, drain, ga
 def draw_rows(drawing, channel):
     """NMOS row below the channel, PMOS row above it, each with its body ties."""
     edge_n = channel.bottom - 1.0
-    x = 0.0
-    for name, width, length, fingers, drain, gate, source in NMOS:
-        for _ in range(fingers):
-            x = transistor(drawing, channel, "nmos", width, length, x, edge_n, True, drain, gate, source)
-    right_n = x
-
     edge_p = channel.top + 1.0
-    x = 0.0
+
+    def place(devices, kind, x, edge, upward):
+        for name, width, length, fingers, drain, gate, source in devices:
+            for _ in range(fingers):
+                x = transistor(drawing, channel, kind, width, length, x, edge, upward, drain, gate, source)
+        return x
+
+    # shared bias and enable devices, and the common-centroid group
+    x_n = place(NMOS, "nmos", 0.0, edge_n, True)
+    x_p = place(PMOS, "pmos", 0.0, edge_p, False)
     for drain, gate, source in CENTROID:
-        x = transistor(drawing, channel, "pmos", 1.5, 2.0, x, edge_p, False, drain, gate, source)
-    for name, width, length, fingers, drain, gate, source in PMOS:
-        for _ in range(fingers):
-            x = transistor(drawing, channel, "pmos", width, length, x, edge_p, False, drain, gate, source)
-    right = max(right_n, x)
+        x_p = transistor(drawing, channel, "pmos", 1.5, 2.0, x_p, edge_p, False, drain, gate, source)
+
+    # comparator groups, aligned in both rows
+    for nmos, pmos in GROUPS:
+        start = max(x_n, x_p)
+        x_n = place(nmos, "nmos", start, edge_n, True)
+        x_p = place(pmos, "pmos", start, edge_p, False)
+    right = max(x_n, x_p)
 
     # substrate ties under the NMOS row
     tie_y = edge_n - 2.0 - 1.6
@@ -368,7 +395,9 @@ def draw_feedback(drawing, channel, x, top):
 def main():
     output = os.environ.get("QUANTIZER_GDS", "build/layout/quantizer.gds")
     drawing = Drawing("quantizer")
-    print(f"draw_quantizer: {sum(d[3] for d in NMOS)} NMOS and {sum(d[3] for d in PMOS) + len(CENTROID)} "
+    nmos = NMOS + [device for group in GROUPS for device in group[0]]
+    pmos = PMOS + [device for group in GROUPS for device in group[1]]
+    print(f"draw_quantizer: {sum(d[3] for d in nmos)} NMOS and {sum(d[3] for d in pmos) + len(CENTROID)} "
           f"PMOS fingers, {UNITS} ladder units and {len(CAPS)} capacitor pairs")
 
     channel = Channel(drawing, 6.0)
@@ -378,7 +407,7 @@ def main():
     left = origin - 16.0
     draw_feedback(drawing, channel, origin + 46.0, base - 1.6)
     draw_caps(drawing, channel, left, channel.top + 2.0)
-    channel.draw(left - 1.0, right + 2.0)
+    channel.draw()
     drawing.layout.write(output)
     print(f"draw_quantizer: wrote {output}")
 
