@@ -99,11 +99,14 @@ xreference_p reference_p 0 vin_a vin_a sg13_lv_pmos w=3u l=0.13u
 vreference_n reference_n 0 1.05
 xreference_n reference_n vin_b 0 0 sg13_lv_nmos w=1u l=0.13u
 
-.tran 20p 200n
+* Edges are resolved by the sources' breakpoints and the truncation error, so the step may
+* grow to 300 ps between them. A 20 ps limit gave the same latencies within 0.1 ps at tt
+* and took about three times as long.
+.tran 20p 200n 0 300p
 .control
 save class vdriver vin_a vin_b droop1 droop2 droop3 rise1 rise2 rise3 holda1 holda2 holda3 clrb1 clrb2 clrb3
 save vsupply_a#branch vsupply_b#branch vhold_a#branch vhold_b#branch vreference_p#branch vreference_n#branch
-save xasync.gate1 xasync.g1_6 xasync.g1_5 xasync.g1_4 xasync.g1_4h xasync.g1_3 xasync.g1_2 xasync.g1_1 xasync.g1_0 xasync.gate2 xasync.g2_6 xasync.g2_5 xasync.g2_4 xasync.g2_3 xasync.g2_2 xasync.g2_1 xasync.g2_0 xasync.g3_7 xasync.g3_6 xasync.g3_5 xasync.g3_4 xasync.g3_3 xasync.g3_2 xasync.g3_1 xasync.g3_0
+save xasync.gate1 xasync.g1_6 xasync.g1_5 xasync.g1_4 xasync.g1_4h xasync.g1_3 xasync.g1_2 xasync.g1_2h xasync.g1_1 xasync.g1_1h xasync.g1_0 xasync.gate2 xasync.g2_6 xasync.g2_5 xasync.g2_4 xasync.g2_3 xasync.g2_2 xasync.g2_1 xasync.g2_0 xasync.g3_7 xasync.g3_6 xasync.g3_5 xasync.g3_4 xasync.g3_3 xasync.g3_2 xasync.g3_1 xasync.g3_0
 save xbleed.xg1_7.gate xbleed.xg1_6.gate xbleed.xg1_5.gate xbleed.xg1_4.gate xbleed.xg1_3.gate xbleed.xg1_2.gate xbleed.xg1_1.gate xbleed.xg1_0.gate xbleed.xg2_7.gate xbleed.xg2_6.gate xbleed.xg2_5.gate xbleed.xg2_4.gate xbleed.xg2_3.gate xbleed.xg2_2.gate xbleed.xg2_1.gate xbleed.xg2_0.gate xbleed.xg3_7.gate xbleed.xg3_6.gate xbleed.xg3_5.gate xbleed.xg3_4.gate xbleed.xg3_3.gate xbleed.xg3_2.gate xbleed.xg3_1.gate xbleed.xg3_0.gate
 run
 wrdata segments_waves.txt i(vhold_a) i(vhold_b) v(droop1) v(droop2) v(droop3) v(rise1) v(rise2) v(rise3) v(holda1) v(holda2) v(holda3) v(clrb1) v(clrb2) v(clrb3) v(xasync.gate1) v(xasync.g3_0)
@@ -252,6 +255,10 @@ let pg23 = -1e9
 let pgl23 = -1e9
 let pg24 = -1e9
 let pgl24 = -1e9
+let pg25 = -1e9
+let pgl25 = -1e9
+let pg26 = -1e9
+let pgl26 = -1e9
 let sg0 = -1e9
 let sgl0 = -1e9
 let sg1 = -1e9
@@ -516,6 +523,10 @@ meas tran pg23 min v(xasync.g3_1) from=15n to=20n
 meas tran pgl23 min v(xasync.g3_1) from=185n to=190n
 meas tran pg24 min v(xasync.g3_0) from=15n to=20n
 meas tran pgl24 min v(xasync.g3_0) from=185n to=190n
+meas tran pg25 min v(xasync.g1_2h) from=15n to=20n
+meas tran pgl25 min v(xasync.g1_2h) from=185n to=190n
+meas tran pg26 min v(xasync.g1_1h) from=15n to=20n
+meas tran pgl26 min v(xasync.g1_1h) from=185n to=190n
 meas tran sg0 max v(xbleed.xg1_7.gate) from=15n to=20n
 meas tran sgl0 max v(xbleed.xg1_7.gate) from=185n to=190n
 meas tran sg1 max v(xbleed.xg1_6.gate) from=15n to=20n
@@ -564,7 +575,7 @@ meas tran sg22 max v(xbleed.xg3_1.gate) from=15n to=20n
 meas tran sgl22 max v(xbleed.xg3_1.gate) from=185n to=190n
 meas tran sg23 max v(xbleed.xg3_0.gate) from=15n to=20n
 meas tran sgl23 max v(xbleed.xg3_0.gate) from=185n to=190n
-let pass_low = vector(50)
+let pass_low = vector(54)
 let pass_low[0] = pg0
 let pass_low[1] = pgl0
 let pass_low[2] = pg1
@@ -615,6 +626,10 @@ let pass_low[46] = pg23
 let pass_low[47] = pgl23
 let pass_low[48] = pg24
 let pass_low[49] = pgl24
+let pass_low[50] = pg25
+let pass_low[51] = pgl25
+let pass_low[52] = pg26
+let pass_low[53] = pgl26
 let sink_high = vector(48)
 let sink_high[0] = sg0
 let sink_high[1] = sgl0
@@ -665,7 +680,7 @@ let sink_high[45] = sgl22
 let sink_high[46] = sg23
 let sink_high[47] = sgl23
 
-let measured = vector(191)
+let measured = vector(195)
 let measured[0] = a1_level
 let measured[1] = a1_095
 let measured[2] = a1_085
@@ -857,6 +872,10 @@ let measured[187] = sg22
 let measured[188] = sgl22
 let measured[189] = sg23
 let measured[190] = sgl23
+let measured[191] = pg25
+let measured[192] = pgl25
+let measured[193] = pg26
+let measured[194] = pgl26
 if vecmin(measured) lt -1e8
   echo "segments bench: a measure failed"
   quit 1
@@ -951,8 +970,8 @@ let bleed_total_ma = b_total * 1000
 echo "bleed_total_ma = $&bleed_total_ma"
 let async_delay_ns = max(max(async1_delay_ns, async2_delay_ns), async3_delay_ns)
 let bleed_delay_ns = max(max(bleed1_delay_ns, bleed2_delay_ns), bleed3_delay_ns)
-echo "async_delay_ns = $&async_delay_ns"
-echo "bleed_delay_ns = $&bleed_delay_ns"
+echo "async_latency_ns = $&async_delay_ns"
+echo "bleed_latency_ns = $&bleed_delay_ns"
 let down_ua = max(max(abs(a_down), abs(b_down)), max(abs(a_idle), abs(b_idle))) * 1e6
 echo "down_ua = $&down_ua"
 let pass_gate_mv = (vin_down - vecmin(pass_low)) * 1000
@@ -965,4 +984,8 @@ let tail_ua = max(abs(tail_a), abs(tail_b)) * 1e6
 echo "tail_ua = $&tail_ua"
 let droop_edge_ps = (droop_end - droop_start) * 1e12
 echo "droop_edge_ps = $&droop_edge_ps"
+
+* report this process's CPU time
+* ngspice keeps no CPU-time vector, so a child reads the ngspice process's own counters.
+shell python3 -c "import os; up = lambda p: p if open('/proc/%d/comm' % p).read().strip() == 'ngspice' else up(int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1])); s = open('/proc/%d/stat' % up(os.getppid())).read().rsplit(')', 1)[1].split(); print('cpu_s', chr(61), '%.1f' % ((int(s[11]) + int(s[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc

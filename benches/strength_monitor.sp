@@ -1,5 +1,7 @@
 strength_monitor: process code, settling and supply current
 .include ../cells/strength_monitor.sp
+.include ../cells/async_array.sp
+.include ../cells/bleeder.sp
 
 * supplies and reference
 vsupply vin_src 0 {vdd}
@@ -24,9 +26,36 @@ vfinger_src finger_vin 0 {vdd}
 vfinger_out finger_drain 0 0.85
 xfinger finger_drain 0 finger_vin finger_vin sg13_lv_pmos w=3u l=0.13u
 
+* async array and bleeder on their own supply, off during the transient
+vcells cells_source 0 {vdd}
+rcells cells_source cells_vin 0.1
+venw enw 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vdroop1 droop1 0 0
+vdroop2 droop2 0 0
+vdroop3 droop3 0 0
+vholda1 holda1 0 0
+vholda2 holda2 0 0
+vholda3 holda3 0 0
+vrise1 rise1 0 0
+vrise2 rise2 0 0
+vrise3 rise3 0 0
+vclrb1 clrb1 0 0
+vclrb2 clrb2 0 0
+vclrb3 clrb3 0 0
+vasync_out async_out 0 0.85
+vbleed_out bleed_out 0 1.05
+xasync droop1 droop2 droop3 holda1 holda2 holda3 enw sel0 sel1 sel2 cells_vin async_out 0
++ async1 async2 async3 async_array
+xbleed rise1 rise2 rise3 clrb1 clrb2 clrb3 enw sel0 sel1 sel2 cells_vin bleed_out 0
++ bleed1 bleed2 bleed3 bleeder
+
 .control
 save vin vref ens str0 str1 xdut.tap0 xdut.tap1 vsupply#branch vfinger_src#branch
-tran 0.1n 1000n
+save vasync_out#branch vbleed_out#branch
+tran 0.5n 1000n
 let half = vdd/2
 
 * set sentinels first, because a failed measure keeps the old value
@@ -146,7 +175,7 @@ end
 if vdd lt 1.1001
   let range_entry = 0
 end
-let sel = range_entry + high0 + high1
+let sel = range_entry + (capture0 gt half) + (capture1 gt half)
 let finger_ma = -finger*1000
 let finger_class0_ma = finger_ma/(1.27^sel)
 
@@ -161,5 +190,83 @@ echo "off_na = $&off_na"
 echo "sel = $&sel"
 echo "finger_ma = $&finger_ma"
 echo "finger_class0_ma = $&finger_class0_ma"
+
+* apply the class the controller would load
+* Every op makes a new plot, so the levels and results are kept as variables from here on.
+let sel_level0 = vdd*(sel - 2*floor(sel/2))
+let sel_level1 = vdd*(floor(sel/2) - 2*floor(sel/4))
+let sel_level2 = vdd*floor(sel/4)
+set on_level = "$&vdd"
+alter vsel0 dc = sel_level0
+alter vsel1 dc = sel_level1
+alter vsel2 dc = sel_level2
+alter venw dc = $on_level
+
+* turn on one segment of each cell at a time
+* The other segments are held off by HOLDA and CLRB, because an op could leave an unset
+* latch on.
+foreach segment 1 2 3
+  alter vdroop1 dc = $on_level*($segment eq 1)
+  alter vdroop2 dc = $on_level*($segment eq 2)
+  alter vdroop3 dc = $on_level*($segment eq 3)
+  alter vrise1 dc = $on_level*($segment eq 1)
+  alter vrise2 dc = $on_level*($segment eq 2)
+  alter vrise3 dc = $on_level*($segment eq 3)
+  alter vholda1 dc = $on_level*($segment ne 1)
+  alter vholda2 dc = $on_level*($segment ne 2)
+  alter vholda3 dc = $on_level*($segment ne 3)
+  alter vclrb1 dc = $on_level*($segment ne 1)
+  alter vclrb2 dc = $on_level*($segment ne 2)
+  alter vclrb3 dc = $on_level*($segment ne 3)
+  op
+  let async_ma = i(vasync_out)*1000
+  let bleed_ma = -i(vbleed_out)*1000
+  set async$segment = "$&async_ma"
+  set bleed$segment = "$&bleed_ma"
+end
+
+echo "async_seg1_ma = $async1"
+echo "async_seg2_ma = $async2"
+echo "async_seg3_ma = $async3"
+echo "bleed_seg1_ma = $bleed1"
+echo "bleed_seg2_ma = $bleed2"
+echo "bleed_seg3_ma = $bleed3"
+
+* turn on every segment
+alter vdroop1 dc = $on_level
+alter vdroop2 dc = $on_level
+alter vdroop3 dc = $on_level
+alter vrise1 dc = $on_level
+alter vrise2 dc = $on_level
+alter vrise3 dc = $on_level
+alter vholda1 dc = 0
+alter vholda2 dc = 0
+alter vholda3 dc = 0
+alter vclrb1 dc = 0
+alter vclrb2 dc = 0
+alter vclrb3 dc = 0
+op
+let async_total_ma = i(vasync_out)*1000
+let bleed_total_ma = -i(vbleed_out)*1000
+echo "async_total_ma = $&async_total_ma"
+echo "bleed_total_ma = $&bleed_total_ma"
+
+* find the largest deviation from the design currents
+let deviation = vector(6)
+let deviation[0] = 100*($async1/3.3 - 1)
+let deviation[1] = 100*($async2/6.6 - 1)
+let deviation[2] = 100*($async3/13.6 - 1)
+let deviation[3] = 100*($bleed1/1.1 - 1)
+let deviation[4] = 100*($bleed2/3.3 - 1)
+let deviation[5] = 100*($bleed3/18.1 - 1)
+let segment_deviation_pct = vecmax(deviation)
+if abs(vecmin(deviation)) gt segment_deviation_pct
+  let segment_deviation_pct = vecmin(deviation)
+end
+echo "segment_deviation_pct = $&segment_deviation_pct"
+
+* report this process's CPU time
+* ngspice keeps no CPU-time vector, so a child reads the ngspice process's own counters.
+shell python3 -c "import os; up = lambda p: p if open('/proc/%d/comm' % p).read().strip() == 'ngspice' else up(int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1])); s = open('/proc/%d/stat' % up(os.getppid())).read().rsplit(')', 1)[1].split(); print('cpu_s', chr(61), '%.1f' % ((int(s[11]) + int(s[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

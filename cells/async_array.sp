@@ -11,9 +11,10 @@ xdecode ENW SEL0 SEL1 SEL2 enw_b disable0 disable1 disable2 disable3 disable4 di
 + VIN VSS class_decoder
 
 * build segment 1, 3.3 mA, following DROOP1
-* Fingers by class 0 to 7: 15, 12, 10, 7, 6, 4.5, 4, 3. Class 5 takes half a finger (1.5 um),
+* Fingers by class 0 to 7: 15, 12, 9.5, 8, 6, 4.5, 4, 3. Class 5 takes half a finger (1.5 um),
 * because 4 fingers give 2.63 mA at ff, 85 C and 5 give 3.53 mA at ff, 0 C, against a window of
-* 2.64 to 3.5 mA. Class 3 must be 7 fingers again, so class 4 carries the other half finger.
+* 2.64 to 3.5 mA. Class 2 serves ss from 1.18 to 1.25 V and ff at 1.1 V, and 10 fingers gave
+* 3.57 mA at ss, 85 C, 1.25 V, so it also takes half a finger.
 xfront1 DROOP1 HOLDA1 VIN VSS fire1 hold1 async_follow wn=1.5u wp=6u
 xstate1 gate1 ASYNC1 VIN VSS inverter
 xg1_7 fire1 hold1 enw_b gate1 VIN VOUT VSS async_group fingers=3 width=9u
@@ -21,34 +22,36 @@ xg1_6 fire1 hold1 disable6 g1_6 VIN VOUT VSS async_group fingers=1 width=3u
 xg1_5 fire1 hold1 disable5 g1_5 VIN VOUT VSS async_group fingers=1 width=1.5u
 xg1_4 fire1 hold1 disable4 g1_4 VIN VOUT VSS async_group fingers=1 width=3u
 xg1_4h fire1 hold1 disable4 g1_4h VIN VOUT VSS async_group fingers=1 width=1.5u
-xg1_3 fire1 hold1 disable3 g1_3 VIN VOUT VSS async_group fingers=1 width=3u
-xg1_2 fire1 hold1 disable2 g1_2 VIN VOUT VSS async_group fingers=3 width=9u
+xg1_3 fire1 hold1 disable3 g1_3 VIN VOUT VSS async_group fingers=2 width=6u
+xg1_2 fire1 hold1 disable2 g1_2 VIN VOUT VSS async_group fingers=1 width=3u
+xg1_2h fire1 hold1 disable2 g1_2h VIN VOUT VSS async_group fingers=1 width=1.5u
 xg1_1 fire1 hold1 disable1 g1_1 VIN VOUT VSS async_group fingers=2 width=6u
+xg1_1h fire1 hold1 disable1 g1_1h VIN VOUT VSS async_group fingers=1 width=1.5u
 xg1_0 fire1 hold1 disable0 g1_0 VIN VOUT VSS async_group fingers=3 width=9u
 
 * build segment 2, 6.6 mA, following DROOP2
-* fingers by class 0 to 7: 32, 25, 20, 16, 12, 10, 8, 6
+* fingers by class 0 to 7: 32, 25, 20, 17, 12, 10, 8, 6
 xfront2 DROOP2 HOLDA2 VIN VSS fire2 hold2 async_follow wn=2u wp=8u
 xstate2 gate2 ASYNC2 VIN VSS inverter
 xg2_7 fire2 hold2 enw_b gate2 VIN VOUT VSS async_group fingers=6 width=18u
 xg2_6 fire2 hold2 disable6 g2_6 VIN VOUT VSS async_group fingers=2 width=6u
 xg2_5 fire2 hold2 disable5 g2_5 VIN VOUT VSS async_group fingers=2 width=6u
 xg2_4 fire2 hold2 disable4 g2_4 VIN VOUT VSS async_group fingers=2 width=6u
-xg2_3 fire2 hold2 disable3 g2_3 VIN VOUT VSS async_group fingers=4 width=12u
-xg2_2 fire2 hold2 disable2 g2_2 VIN VOUT VSS async_group fingers=4 width=12u
+xg2_3 fire2 hold2 disable3 g2_3 VIN VOUT VSS async_group fingers=5 width=15u
+xg2_2 fire2 hold2 disable2 g2_2 VIN VOUT VSS async_group fingers=3 width=9u
 xg2_1 fire2 hold2 disable1 g2_1 VIN VOUT VSS async_group fingers=5 width=15u
 xg2_0 fire2 hold2 disable0 g2_0 VIN VOUT VSS async_group fingers=7 width=21u
 
 * build segment 3, 13.6 mA, latched by DROOP3
-* Fingers by class 0 to 7: 65, 52, 41, 32, 25, 20, 16, 12. Its groups have no release PMOS,
+* Fingers by class 0 to 7: 65, 52, 41, 35, 25, 20, 16, 12. Its groups have no release PMOS,
 * because the latched segment is only turned off by HOLDA3 or ENW, through the enable side.
 xfront3 DROOP3 HOLDA3 enw_b VIN VSS fire3 hold3 ASYNC3 async_latch wn=0.6u wp=11u
 xg3_7 fire3 hold3 enw_b g3_7 VIN VOUT VSS async_group fingers=12 width=36u release=0
 xg3_6 fire3 hold3 disable6 g3_6 VIN VOUT VSS async_group fingers=4 width=12u release=0
 xg3_5 fire3 hold3 disable5 g3_5 VIN VOUT VSS async_group fingers=4 width=12u release=0
 xg3_4 fire3 hold3 disable4 g3_4 VIN VOUT VSS async_group fingers=5 width=15u release=0
-xg3_3 fire3 hold3 disable3 g3_3 VIN VOUT VSS async_group fingers=7 width=21u release=0
-xg3_2 fire3 hold3 disable2 g3_2 VIN VOUT VSS async_group fingers=9 width=27u release=0
+xg3_3 fire3 hold3 disable3 g3_3 VIN VOUT VSS async_group fingers=10 width=30u release=0
+xg3_2 fire3 hold3 disable2 g3_2 VIN VOUT VSS async_group fingers=6 width=18u release=0
 xg3_1 fire3 hold3 disable1 g3_1 VIN VOUT VSS async_group fingers=11 width=33u release=0
 xg3_0 fire3 hold3 disable0 g3_0 VIN VOUT VSS async_group fingers=13 width=39u release=0
 .ends async_array
