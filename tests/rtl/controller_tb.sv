@@ -227,10 +227,10 @@ module controller_tb;
     power_up(6'd10, 2'd0);
     halve_to_lock("RANGE 0", 683);
     check("class at RANGE 0, typical", int'(SEL), 1);
-    // 10928 - (2270 + 6809 + 37349) is below 0, and no floor applies in range
+    // 10928 - (2262 + 7042 + 39195) is below 0, and no floor applies in range
     segment_estimate("saturation at 0 on all bleeders", DT_IN_RANGE, 3'b000, 3'b111, 3'b000, 0);
-    // 12800 x 166/128 = 16600
-    segment_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 3'b100, 1037);
+    // 13312 x 166/128 = 17264
+    segment_estimate("async 3 at droop 30 mV", DT_DROOP_30, 3'b100, 3'b000, 3'b100, 1079);
 
     $display("no lockout: twelve clocks with bleeder 1 on and its window high");
     DT = DT_IN_RANGE;
@@ -241,7 +241,7 @@ module controller_tb;
       check($sformatf("ENW after %0d clocks", clock), int'(ENW), 1);
       check($sformatf("CLRB after %0d clocks", clock), int'(CLRB), 1);
     end
-    // 16600 less 2270 on each clock reaches 0 on the eighth
+    // 17264 less 2262 on each clock reaches 0 on the eighth
     check_code("code after twelve estimates", 0);
     check("not locked", int'(LOCKED), 0);
     BLEED = '0;
@@ -261,12 +261,12 @@ module controller_tb;
     // 10576 x 159/128 = 13137 code LSBs
     check_code("estimate at droop 60 mV", 821);
     check_armed("kept on the exit", 3'b000, 3'b000);
-    // (13137 + 7680) x 189/128 = 30737, segments 1 and 2 left out
-    segment_estimate("all async with segment 3 at droop 120 mV", DT_DROOP_120, 3'b111, 3'b000, 3'b100, 1921);
-    // (30737 + 1792 + 3840) x 189/128 = 53701, and HOLDA[3] falls since DROOP[3] was low
-    segment_estimate("async 1 and 2 at droop 120 mV", DT_DROOP_120, 3'b011, 3'b000, 3'b011, 3356);
-    // 53701 - 14174 = 39527
-    segment_estimate("bleeder 3 in range", DT_IN_RANGE, 3'b000, 3'b100, 3'b000, 2470);
+    // (13137 + 8960) x 189/128 = 32627, segments 1 and 2 left out
+    segment_estimate("all async with segment 3 at droop 120 mV", DT_DROOP_120, 3'b111, 3'b000, 3'b100, 2039);
+    // (32627 + 2048 + 4352) x 189/128 = 57625, and HOLDA[3] falls since DROOP[3] was low
+    segment_estimate("async 1 and 2 at droop 120 mV", DT_DROOP_120, 3'b011, 3'b000, 3'b011, 3601);
+    // 57625 - 16493 = 41132
+    segment_estimate("bleeder 3 in range", DT_IN_RANGE, 3'b000, 3'b100, 3'b000, 2570);
     tick();
     check_armed("released", 3'b000, 3'b000);
     power_down();
@@ -281,10 +281,10 @@ module controller_tb;
     // 31408 x 104/128 = 25519
     check_code("estimate at rise 60 mV", 1594);
     check_armed("kept on the exit", 3'b000, 3'b000);
-    // 25519 + 1536 - 659 = 26396
+    // 25519 + 1536 - 653 = 26402
     DROOP = 3'b001;
     RISE = 3'b001;
-    segment_estimate("async 1 against bleeder 1", DT_IN_RANGE, 3'b001, 3'b001, 3'b001, 1649);
+    segment_estimate("async 1 against bleeder 1", DT_IN_RANGE, 3'b001, 3'b001, 3'b001, 1650);
     repeat (3) begin
       tick();
       check_armed("held while both windows are high", 3'b001, 3'b001);
@@ -311,8 +311,8 @@ module controller_tb;
     UP = 1'b1; tick(); check_code("reversal to 1/64", 1387);
     check("locked at 1/64", int'(LOCKED), 1);
     check_armed("lock entry", 3'b000, 3'b000);
-    // 22192 + 4864 - 3900 = 23156
-    segment_estimate("lock exit on async 2 and bleeder 2", DT_IN_RANGE, 3'b010, 3'b010, 3'b010, 1447);
+    // 22192 + 5120 - 3879 = 23433
+    segment_estimate("lock exit on async 2 and bleeder 2", DT_IN_RANGE, 3'b010, 3'b010, 3'b010, 1464);
     tick();
     check_armed("released", 3'b000, 3'b000);
     power_down();
@@ -344,11 +344,11 @@ module controller_tb;
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1312);
     DT = DT_DROOP_30; tick(); check_code("estimate on exit", 1547);
     DT = DT_IN_RANGE; UP = 1'b0; tick(); check_code("gain 1/2 kept", 1515);
-    // 24252 + 2304 = 26556
-    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1659);
+    // 24252 + 2432 = 26684
+    ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1667);
     check_held("estimate with async 1");
-    // 26556 + 2048 = 28604
-    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1787);
+    // 26684 + 2048 = 28732
+    ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1795);
     power_down();
 
     // fine shift register
