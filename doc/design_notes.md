@@ -22,15 +22,68 @@ So 64 fine units are 1.04 to 1.09 coarse units everywhere. The fine range always
 
 ## Async array and bleeder
 
-Each segment is a reset-dominant NOR latch, set by its window and cleared by the opposite first window (RISE[1] for the async array, DROOP[1] for the bleeder), by its own clear from the controller, or by ENW low. The drivers take Q, never QB, because with the set and a clear both high only Q is low, and the controller clears a segment whose weight it has just counted. Finger groups follow RANGE so that a segment carries about the same current at V_DO + 100 mV at every VIN.
+The async array has three PMOS segments weighted 1:2:4, built from the coarse unit's own 3 um finger at minimum length. Segments 1 and 2 follow DROOP[1] and DROOP[2], and HOLDA[k] or ENW low turns them off. Segment 3 is a NOR latch set by DROOP[3] and cleared only by HOLDA[3] or ENW low. The bleeder has three NMOS segments weighted 1:3:16, each a NOR latch set by RISE[k] and cleared only by CLRB[k] or ENW low. Both cells report their segment states on ASYNC[3:1] and BLEED[3:1]. The drivers take the set side of each latch, because with the set and a clear both high only that side is low, so a segment whose weight the controller has just counted stays off while its window is still high.
 
-| segment | async, coarse units at RANGE 0 / 2 / 3 | bleeder width at RANGE 0 / 2 and 3 |
+Every segment is split into eight finger groups. The class decoder enables group j while SEL is at most j, and one group is always on, so the groups of a stronger class are a subset of those of a weaker one. The controller loads SEL = RANGE + STR0 + STR1, which is 0 at ss_cold and ss_hot, 3 at tt and 5 at ff_cold and ff_hot. The async design currents are taken at V_OUT = 0.85 V (V_DO + 150 mV at 1.1 V) and the bleeder's at V_OUT = 1.05 V.
+
+| segment | design current | fingers (async) or sink width in um (bleeder), class 0 to 7 |
 |---|---|---|
-| 1 | 0.5 / 0.375 / 0.25 | 1.2 um / 0.9 um |
-| 2 | 13 / 9.25 / 5.25 | 3.6 um / 2.7 um |
-| 3 | 18 / 9.5 / 7.5 | 85.2 um / 65.4 um |
+| async 1 | 3.3 mA | 15, 12, 9.5, 8, 6, 4.5, 4, 3 |
+| async 2 | 6.6 mA | 32, 25, 20, 17, 12, 10, 8, 6 |
+| async 3 | 13.6 mA | 65, 52, 41, 35, 25, 20, 16, 12 |
+| bleeder 1 | 1.1 mA | 4.61, 3.57, 2.97, 2.82, 2.22, 1.88, 1.57, 1.31 |
+| bleeder 2 | 3.3 mA | 13.84, 10.71, 8.72, 8.47, 6.66, 5.64, 4.70, 3.92 |
+| bleeder 3 | 18.1 mA | 75.9, 58.77, 47.83, 46.4, 36.54, 30.96, 25.8, 21.5 |
 
-The async weights are finger counts. The bleeder weights in the controller's table are the sink current at V_OUT = 1.0 V over a coarse unit's current at V_SD = V_DO, from tt operating points at VIN = 1.0 V + V_DO.
+Half fingers are separate groups of one 1.5 um finger. The strength_monitor bench reads the code, applies the SEL that the controller would load and takes every segment's current from operating points. Its results on the schematic (signoff sim at each corner):
+
+| corner | SEL | async 1 / 2 / 3, mA | async total, mA | bleeder 1 / 2 / 3, mA | bleeder total, mA | worst deviation |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 | 3.28 / 6.97 / 14.12 | 24.22 | 1.119 / 3.53 / 19.66 | 24.23 | +8.6% |
+| ss_hot | 0 | 3.10 / 6.59 / 13.34 | 22.90 | 1.072 / 3.36 / 18.70 | 23.07 | -6.0% |
+| tt | 3 | 3.09 / 6.54 / 13.43 | 22.96 | 1.096 / 3.43 / 19.10 | 23.58 | -6.4% |
+| ff_cold | 5 | 3.18 / 7.05 / 14.08 | 24.23 | 1.168 / 3.57 / 19.85 | 24.54 | +9.7% |
+| ff_hot | 5 | 2.97 / 6.58 / 13.13 | 22.60 | 1.054 / 3.22 / 17.87 | 22.11 | -10.0% |
+
+The segments bench drives each segment's window and clear inputs directly, through an inverter that gives a 75 to 100 ps edge, with SEL from the corner's supply. Latency is the time from the DROOP or RISE edge at half swing to half of the segment's current, and the clear time is from the HOLDA or CLRB edge to half current. Results on the schematic:
+
+| corner | async latency, ns | HOLDA to off, ns | bleeder latency, ns | CLRB to off, ns | CPU s |
+|---|---|---|---|---|---|
+| ss_cold | 0.222 | 0.348 | 0.316 | 0.502 | 33 |
+| ss_hot | 0.222 | 0.354 | 0.313 | 0.505 | 34 |
+| tt | 0.143 | 0.240 | 0.201 | 0.326 | 39 |
+| ff_cold | 0.097 | 0.169 | 0.130 | 0.229 | 36 |
+| ff_hot | 0.101 | 0.178 | 0.135 | 0.241 | 33 |
+
+These exclude the window detector, whose own latency adds to them in the async_block and bleeder benches. Segment 3 stays clear through a DROOP[3] pulse while HOLDA[3] is high (at most 0.6 uA at ff_hot, the pass array's leakage).
+
+The controller's weights come from scripts/segment_weights.py, which writes both tables into rtl/controller_pkg.sv. An async weight is the enabled pass width over the coarse unit's 12 um, read from the netlists. A bleeder weight is the segment's sink current at V_OUT = 1.0 V over one coarse unit's current at V_SD = V_DO, both at VIN = 1.0 V + V_DO with the class's groups enabled. The script takes these from ngspice operating points at ss, tt and ff (ss and ff averaged over 0 and 85 C). Classes that a RANGE entry never meets extend each row by 1.27 a class.
+
+### Design failures
+
+- The first strength_monitor run with the cells read async segment 1 at tt as 2.70 mA (-18.1%) with 7 fingers at class 3. One 3 um finger at V_OUT = 0.85 V carries 0.207 to 0.219 mA at ss (class 0), 0.386 mA at tt (class 3) and 0.659 to 0.706 mA at ff (class 5), a step of 1.22 a class from ss to tt and 1.33 from tt to ff instead of the 1.27 that the groups assumed. Class 3 now has 8, 17 and 35 fingers, taken out of the class 2 groups so that classes 0 to 2 keep their counts, and tt reads -6.4%.
+- Class 2 serves ss from 1.18 to 1.25 V (RANGE 2) and ff at 1.1 V (RANGE 0). With 10 fingers, async segment 1 read 3.57 mA at ss_hot and 1.25 V, above its 3.5 mA limit. Class 2 now has 9.5 fingers and reads 3.40 mA there and 3.24 mA at ff_cold and 1.1 V.
+- The two cells made the strength_monitor transient 13 times slower (107 CPU-s at tt with a 0.1 ns step). The cells now sit on their own supply with ENW low during the transient and are only switched on for the operating points after it, and the transient runs at a 0.5 ns step. It takes 29 to 36 CPU-s, and settle_ns moved from 11.77 to 11.74 ns at tt. Ending the transient at 600 ns was tried as well, but the ENS-low current 100 ns after ENS falls read 5.3 nA against 1.6 nA at 200 ns, so the window stays at 800 to 1000 ns.
+- An operating point may leave an unset NOR latch on, so each segment's operating point holds the other segments cleared with HOLDA and CLRB, and the totals come from an operating point with every window asserted.
+- The segments bench took 116 CPU-s at tt with its 20 ps step as the maximum step. It now keeps 20 ps as the print step with a 300 ps maximum, and every latency stays within 0.1 ps of the old run at tt while the run takes 33 to 39 CPU-s. A 1 ns maximum step lost one of the bench's measures and was not kept.
+
+### Supplies between the corners
+
+The sign-off corners pair each process with one supply, but SEL also depends on RANGE. Scratch runs of the strength_monitor bench at other supplies (signoff sim with --at vdd) gave:
+
+| process, temperature, VIN | SEL | async 1, mA | bleeder 1, mA | bleeder total, mA | worst deviation |
+|---|---|---|---|---|---|
+| ss, 85 C, 1.17 V | 1 | 3.30 | 0.983 | 21.09 | -10.7% |
+| ss, 85 C, 1.20 V | 2 | 3.05 (10 fingers) | 0.880 | 18.35 | -20.0% |
+| ss, 85 C, 1.25 V | 2 | 3.40 | 0.975 | 20.27 | -11.4% |
+| ss, 85 C, 1.32 V | 3 | 3.47 | 1.035 | 22.30 | +11.2% |
+| ss, 0 C, 1.20 V | 2 | 3.28 (10 fingers) | 0.944 | 19.79 | -14.2% |
+| tt, 27 C, 1.10 V | 1 | 3.14 | 1.105 | 23.55 | +5.4% |
+| tt, 27 C, 1.32 V | 4 | 3.29 | 1.098 | 23.38 | +4.6% |
+| ff, 0 C, 1.10 V | 2 | 3.24 | 1.187 | 24.15 | +7.9% |
+| ff, 85 C, 1.10 V | 2 | 3.24 (10 fingers) | 1.117 | 22.71 | -3.1% |
+
+The bleeder misses at ss near the bottom of RANGE 2. From 1.1 to 1.2 V at ss, 85 C the sink's current per um rises by 27% while a pass finger's at V_OUT = 0.85 V rises by 48%, because only the sink's gate drive grows with VIN, yet the bleeder's widths step by the same factor per class whether the class comes from RANGE or from process. The same class 2 must also keep segment 1 below 1.2 mA at ff and 1.1 V (1.187 mA). The two ends of class 2 are 1.35 apart in bleeder current, which leaves no room for the 20 mA total at ss and 1.2 V. Finger counts alone cannot close this while the bleeder shares the async array's classes. Source degeneration with rppd, or a bleeder class of its own, is the remedy to try next.
 
 ## Design failures
 
@@ -91,7 +144,7 @@ Attempt 2 moved DROOP[3] to the DT[0] tap (k = 73, -123 mV), with the tap's divi
 
 The first full sign-off run showed V_OUT swinging between 0.44 and 1.29 V for the whole 2 mA plateau at ff_hot, and droops of 560 mV on a 0.5 to 2 mA step at both ff corners. At VIN 1.32 V and RANGE 3 the async segments and the bleeder are two to three times stronger than at ss, because RANGE fingers correct for VIN but not for process. With window latencies of about 1 ns, an async segment throws V_OUT past +150 mV, the bleeder's 45 mA throws it below -150 mV, and each cross-clear hands over to the other side. Every clock then saw a latch set and estimated from whichever state it caught, so the loop never locked, and each run took up to 34 CPU-minutes.
 
-The controller now disarms the windows after three clocks in a row with a latch set, and arms them again at the next lock, as it does after wake-up. The coarse loop alone then settles, as it does in the wakeup bench at ff (346 and 366 ns). The first excursion of such an event is not cured by this, so the droop and overshoot rows at ff stay open. Sizing the segments against process, not only VIN, is the next step.
+The controller now disarms the windows after three clocks in a row with a latch set, and arms them again at the next lock, as it does after wake-up. The coarse loop alone then settles, as it does in the wakeup bench at ff (346 and 366 ns). The first excursion of such an event is not cured by this, so the droop and overshoot rows at ff stay open. The strength classes now size the segments against process as well (see Async array and bleeder), and at the five corners every segment is within 10% of its design current.
 
 ## Strength monitor and controller
 
@@ -112,6 +165,11 @@ With ENS low, every branch is cut by a switch. The replica's gate goes to VIN, t
 | str0_margin_mv, str1_margin_mv | tap distance from VREF, negative when the output disagrees |
 | on_ua, off_na | VIN current with ENS high, and the larger of the two ENS-low windows |
 | finger_ma, finger_class0_ma | one pass finger at V_OUT = 0.85 V, and that over 1.27^SEL |
+| async_seg1_ma to async_seg3_ma | each async segment at V_OUT = 0.85 V, with the SEL from the capture code and the corner's RANGE |
+| bleed_seg1_ma to bleed_seg3_ma | each bleeder segment at V_OUT = 1.05 V, with the same SEL |
+| async_total_ma, bleed_total_ma | every segment of the cell on at once |
+| segment_deviation_pct | the signed deviation from design of largest magnitude over the six segments |
+| cpu_s | CPU time of the ngspice process |
 
 Results of the strength_monitor bench on the schematic, 2026-12-22 (build/sim/sm_final_first, sm_final_second and sm_final_vin):
 
@@ -129,7 +187,7 @@ Results of the strength_monitor bench on the schematic, 2026-12-22 (build/sim/sm
 | ff_cold | 1.10 | 11 | 2 | 11.6 | 53.2 / 19.9 | 46.0 | 1.7 |
 | ff_hot | 1.10 | 11 | 2 | 11.0 | 56.9 / 24.2 | 45.9 | 5.5 |
 
-The capture code equals the final code in every run. At ss STR0 goes high soon after ENS and falls back 50 ns (ss_cold) and 67 ns (ss_hot) after it, because the bias node D settles after the taps. The controller reads the code 190 ns after ENS, so this does not reach SEL.
+These runs used a 0.1 ns step. The bench now steps at 0.5 ns and reads the same codes at the five corners, with settle_ns within 0.1 ns of the table (49.56, 67.11, 11.74, 11.80 and 10.95 ns). The capture code equals the final code in every run. At ss STR0 goes high soon after ENS and falls back 50 ns (ss_cold) and 67 ns (ss_hot) after it, because the bias node D settles after the taps. The controller reads the code 190 ns after ENS, so this does not reach SEL.
 
 The rppd corner is tied to the MOS corner in the sign-off set (ss with wcs, ff with bcs), and in that pairing it works against the monitor, since a 10% higher resistance makes a slow replica look stronger. The fit absorbs it. An rppd corner that is not tied moves the typical code by one class, which you should keep in mind for silicon. Scratch reruns of the bench with the rppd corner swapped gave:
 
@@ -158,7 +216,7 @@ The controller takes STR[1:0] and drives HOLDA[3:1], SEL[2:0] and ENS. Every tab
 
 The floor rule reads "below the floor" where the plan says "below two coarse units", because the plan also requires that an estimate never leaves less than the floor on a droop, which only matters once the floor has doubled. Every droop ratio is above 1, so a floored estimate always ends above the floor.
 
-The async weights are the enabled finger count over four (one coarse unit is four 3 um fingers), and the bleeder weights are the design sink current over one coarse unit's current at V_SD = V_DO. Both are placeholders until the segment cells exist. They assume the design currents at every class (3.3, 6.6 and 13.6 mA async at V_OUT = 0.85 V, 1.1, 3.3 and 18.1 mA bleeder at 1.05 V, taken as the current near 1.0 V) and finger currents from schematic operating points at ss, tt and ff (scratch, 2026-12-22, mean of 0 and 85 C at ss and ff). A class is the mean finger current of its RANGE and process pairs at V_OUT = 0.85 V, 0.213, 0.273, 0.350, 0.447, 0.556 and 0.683 mA for SEL 0 to 5, with 6 and 7 a factor of 1.27 further.
+The segment weights are generated from the cells, as described under Async array and bleeder.
 
 The d_cosim wrapper has 33 input and 141 output bits. Two input vectors of 17 bits or more would need 34, so the inputs are split 16 and 17. Verilator lists the 16-bit vector first because it is of a smaller width class, so that vector takes the first 16 nodes of the instance (CLK to RISE2). The outputs are four vectors of 28 bits and one of 29. `make controller` checks the order.
 
