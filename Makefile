@@ -36,8 +36,9 @@ pending:
 	@cat signoff/pending
 
 # the main job: 0.5 to 20 mA and back at typical, with a picture of V_OUT and the codes
-demo: controller
-	signoff sim signoff/patrol_rail.toml load_step --corner tt --at i_low=0.0005 --at i_high=0.02 --out $(DEMO_DIR)
+# A missed row does not stop the plot; a run that wrote no waveform does.
+demo: controller layout
+	-signoff sim signoff/patrol_rail.toml load_step --corner tt --at i_low=0.0005 --at i_high=0.02 --out $(DEMO_DIR)
 	$(PYTHON) scripts/plot_step.py $(DEMO_DIR)/spec/load_step/tt_i_high_0.02_i_low_0.0005/load_step.txt $(DEMO_DIR)/load_step_tt.png
 
 controller: $(CONTROLLER_DIR)/controller.so
