@@ -205,19 +205,19 @@ xdummy2 VSS VSS VSS rppd w=1u l=1.25u
 
 * tap compensation
 * Each tap has its own cmim divider to VOUT and VSS, sized to its resistive ratio with its gate
-* and wire load counted (8 fF for a window input, 25 and 50 fF for the quantizer inputs). Without
-* it the 12.5 kOhm tap source and about 270 fF of gates delay the taps by 2.3 to 2.8 ns on a
-* 50 mV/ns ramp.
+* and wire load counted (16 fF for a DROOP input, 8 fF for a RISE input, 25 and 50 fF for the
+* quantizer inputs). Without it the 12.5 kOhm tap source and about 270 fF of gates delay the
+* taps by 2.3 to 2.8 ns on a 50 mV/ns ramp.
 xcu75 VOUT TAPL3 cap_cmim w=12.45u l=12.45u
-xcd75 TAPL3 VSS cap_cmim w=10.13u l=10.13u
+xcd75 TAPL3 VSS cap_cmim w=9.86u l=9.86u
 xcu73 VOUT tap0 cap_cmim w=8.67u l=8.67u
 xcd73 tap0 VSS cap_cmim w=6.22u l=6.22u
 xcu71 VOUT TAPL2 cap_cmim w=12.11u l=12.11u
-xcd71 TAPL2 VSS cap_cmim w=10.53u l=10.53u
+xcd71 TAPL2 VSS cap_cmim w=10.27u l=10.27u
 xcu68 VOUT tap1 cap_cmim w=8.36u l=8.36u
 xcd68 tap1 VSS cap_cmim w=6.62u l=6.62u
 xcu67 VOUT TAPL1 cap_cmim w=11.76u l=11.76u
-xcd67 TAPL1 VSS cap_cmim w=10.92u l=10.92u
+xcd67 TAPL1 VSS cap_cmim w=10.67u l=10.67u
 xcu66 VOUT tap2 cap_cmim w=8.24u l=8.24u
 xcd66 tap2 VSS cap_cmim w=6.77u l=6.77u
 xcu64 VOUT tap3 cap_cmim w=9.95u l=9.95u

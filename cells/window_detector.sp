@@ -1,23 +1,34 @@
 * window_detector
-.subckt window_droop TAP D D3 VREF ENWB VIN VSS DROOP
+.subckt window_droop TAP D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP
 
 * first stage
-* About 15 uA at tt. 1 and 2.4 um2 hold the offset near 5 mV sigma at the tap, and 0.6 um
-* length keeps X small enough for 1.1 to 1.5 ns at tt. 0.2 um devices were twice as fast but
-* spread the thresholds by 24 mV sigma at the tap.
-xin X TAP VIN VIN sg13_lv_pmos w=1.6u l=0.6u ng=4
-xld X D VSS VSS sg13_lv_nmos w=1.2u l=2u ng=2
+* About 30 uA at tt, 2.5 replica fingers of 0.4/0.6 um. The input and load areas (1.9 and
+* 4.8 um2) set the offset, and the clamp, not a smaller device, sets the speed.
+xin X TAP VIN VIN sg13_lv_pmos w=3.2u l=0.6u ng=8
+xld X D VSS VSS sg13_lv_nmos w=2.4u l=2u ng=4
+
+* clamp
+* Holds X about 100 mV below D while V_OUT is inside the window, so a crossing only has to lift
+* X by that much instead of from near VSS. At X = D it carries the same small current as the
+* replica's clamp diode, which the load mirrors, so the trip point stays at TAP = VREF.
+xclamp VIN CLAMP X VSS sg13_lv_nmos w=0.6u l=0.5u
+
+* preset
+* X starts at VIN in power-down and D settles slowly after ENA, so X is pulled to VSS from ENA
+* until ENW and then rises to the clamp level from below. Without it DROOP1 pulsed to 0.26 V as
+* ENW rose at ss, 85 C.
+xpreset X PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * second stage
 * a copy of the third replica, so it balances at X = D and pulls down hard on a droop
-xgain Y X VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=2
-xload Y D3 VIN VIN sg13_lv_pmos w=1.2u l=0.2u ng=4
+xgain Y X VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+xload Y D3 VIN VIN sg13_lv_pmos w=1.2u l=0.2u ng=2
 
 * hysteresis
 * A weak pull-up on X while asserted holds DROOP until V_OUT is about 15 mV back. The switch
 * takes the full-swing output, because Y sits near mid-rail at the trip point and would turn
-* it on early, which moved the set point 10 mV inward at ff, 85 C.
-xhsrc H VREF VIN VIN sg13_lv_pmos w=0.15u l=3u
+* it on early.
+xhsrc H VREF VIN VIN sg13_lv_pmos w=0.3u l=3u
 xhsw X HB H VIN sg13_lv_pmos w=0.15u l=0.13u
 xhbn HB DROOP VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xhbp HB DROOP VIN VIN sg13_lv_pmos w=0.15u l=0.5u
@@ -30,11 +41,18 @@ xon1 DROOP Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xon2 DROOP ENWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends window_droop
 
-.subckt window_rise TAP D D2 ENAB ENWB VIN VSS RISE
+.subckt window_rise TAP D D2 SOURCE VREF ENAB ENWB VIN VSS RISE
 
 * first stage
+* one replica copy, 15 uA at tt
 xin X TAP VIN VIN sg13_lv_pmos w=1.6u l=0.6u ng=4
 xld X D VSS VSS sg13_lv_nmos w=1.2u l=2u ng=2
+
+* balance the clamp current
+* A copy of the clamp bias source adds the replica clamp's current, which the load mirrors. It
+* is not a clamp as in the DROOP windows, because X falls as RISE asserts and a clamp from VIN
+* would hold it back. A clamp device here moved every RISE set point outward and slowed RISE.
+xbalance X VREF SOURCE VIN sg13_lv_pmos w=0.15u l=4u
 
 * second stage
 * a copy of the second replica, so it balances at X = D and pulls up hard as X falls
@@ -66,9 +84,13 @@ xwn1 ENWB ENA w1 VSS sg13_lv_nmos w=0.6u l=0.13u
 xwn2 w1 ENW VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xwp1 ENWB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xwp2 ENWB ENW VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+xpn1 PRESET ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpn2 PRESET ENW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpp1 p1 ENW VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+xpp2 PRESET ENAB p1 VIN sg13_lv_pmos w=0.6u l=0.13u
 
 * replica
-* A copy of every first stage. Its enable switch is a wide transmission gate on the drain side,
+* A copy of a RISE first stage. Its enable switch is a wide transmission gate on the drain side,
 * where the drop barely moves the current. VREF then drives the gate directly, and no charge is
 * dumped on it at ENA.
 xrepp r1 VREF VIN VIN sg13_lv_pmos w=1.6u l=0.6u ng=4
@@ -76,6 +98,20 @@ xrepsn r1 ENA D VSS sg13_lv_nmos w=8u l=0.13u ng=4
 xrepsp r1 ENAB D VIN sg13_lv_pmos w=8u l=0.13u ng=4
 xrepn D D VSS VSS sg13_lv_nmos w=1.2u l=2u ng=2
 xdoff D ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* clamp bias
+* About 0.2 uA at tt, 1.5% of the replica, into a diode that sits on D. The clamps copy its
+* Vgs, so each carries its share of that current at X = D and the mirror cancels it. A larger
+* current raises the clamp level but takes first-stage gain.
+xcsw c1 ENAB VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+xcs CLAMP VREF c1 VIN sg13_lv_pmos w=0.15u l=4u
+xcr CLAMP CLAMP D VSS sg13_lv_nmos w=0.3u l=0.5u
+xcoff CLAMP ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* balance source switch
+* The RISE balance sources get their own switch, because in power-down their drains sit at VIN
+* and through the shared switch node they fed the clamp bias (200 nA off current at tt).
+xbsw SOURCE ENAB VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 
 * second replica, for the RISE second stages
 * one finger each, half a second stage. The enable switch is on the drain side.
@@ -85,28 +121,23 @@ xrep2n D2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 xd2off D2 ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * third replica, for the DROOP second stages
-* A wide PMOS diode keeps D3 above the NOR threshold at every corner. With a single finger D3
-* fell to 0.37 V at ff, 85 C and DROOP set 12 mV early. The 0.5 um NMOS tracks the first-stage
-* load, where a 0.2 um one fell to 0.5 uA at ss, 0 C and left D3 settling for 100 ns. It carries
-* no current once D is pulled down.
-xrep3n D3 D VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=2
-xrep3p D3 D3 VIN VIN sg13_lv_pmos w=1.2u l=0.2u ng=4
+* Half a second stage, about 7 uA at tt. The PMOS diode keeps D3 above the NOR threshold.
+xrep3n D3 D VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+xrep3p D3 D3 VIN VIN sg13_lv_pmos w=0.6u l=0.2u
 xd3off D3 ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 
 * bias decoupling
 * A fast V_OUT ramp swings every X node the same way, and the first-stage loads couple that
-* into D, which slows the windows that trip later on the same ramp. The caps are kept small
-* because D and D3 must settle within the two clocks between ENA and ENW. With 600 fF, D took
-* 150 ns at ss, 0 C and every DROOP window asserted at wake-up. D3 gets no cap for the same
-* reason.
+* into D. The caps stay small, because D must settle within the two clocks between ENA and
+* ENW at ss, 0 C.
 xcd D VSS cap_cmim w=8u l=8u
 xcd2 D2 VSS cap_cmim w=8u l=8u
 
 * windows
-xdroop1 TAPL1 D D3 VREF ENWB VIN VSS DROOP1 window_droop
-xdroop2 TAPL2 D D3 VREF ENWB VIN VSS DROOP2 window_droop
-xdroop3 TAPL3 D D3 VREF ENWB VIN VSS DROOP3 window_droop
-xrise1 TAPH1 D D2 ENAB ENWB VIN VSS RISE1 window_rise
-xrise2 TAPH2 D D2 ENAB ENWB VIN VSS RISE2 window_rise
-xrise3 TAPH3 D D2 ENAB ENWB VIN VSS RISE3 window_rise
+xdroop1 TAPL1 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP1 window_droop
+xdroop2 TAPL2 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP2 window_droop
+xdroop3 TAPL3 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP3 window_droop
+xrise1 TAPH1 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE1 window_rise
+xrise2 TAPH2 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE2 window_rise
+xrise3 TAPH3 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE3 window_rise
 .ends window_detector
