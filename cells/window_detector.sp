@@ -41,18 +41,15 @@ xon1 DROOP Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xon2 DROOP ENWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends window_droop
 
-.subckt window_rise TAP D D2 SOURCE VREF ENAB ENWB VIN VSS RISE
+.subckt window_rise TAP D D2 ENAB ENWB VIN VSS RISE
 
 * first stage
-* one replica copy, 15 uA at tt
+* One replica copy, 15 uA at tt. The load also mirrors the replica clamp's 1.5%, which moves
+* RISE about 3 mV inward. A clamp here would hold X back as RISE asserts, and a current source
+* in its place added enough capacitance on X to push RISE past 2 ns at ss.
 xin X TAP VIN VIN sg13_lv_pmos w=1.6u l=0.6u ng=4
 xld X D VSS VSS sg13_lv_nmos w=1.2u l=2u ng=2
 
-* balance the clamp current
-* A copy of the clamp bias source adds the replica clamp's current, which the load mirrors. It
-* is not a clamp as in the DROOP windows, because X falls as RISE asserts and a clamp from VIN
-* would hold it back. A clamp device here moved every RISE set point outward and slowed RISE.
-xbalance X VREF SOURCE VIN sg13_lv_pmos w=0.15u l=4u
 
 * second stage
 * a copy of the second replica, so it balances at X = D and pulls up hard as X falls
@@ -108,11 +105,6 @@ xcs CLAMP VREF c1 VIN sg13_lv_pmos w=0.15u l=4u
 xcr CLAMP CLAMP D VSS sg13_lv_nmos w=0.3u l=0.5u
 xcoff CLAMP ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* balance source switch
-* The RISE balance sources get their own switch, because in power-down their drains sit at VIN
-* and through the shared switch node they fed the clamp bias (200 nA off current at tt).
-xbsw SOURCE ENAB VIN VIN sg13_lv_pmos w=0.3u l=0.13u
-
 * second replica, for the RISE second stages
 * one finger each, half a second stage. The enable switch is on the drain side.
 xrep2p r2 D VIN VIN sg13_lv_pmos w=0.3u l=0.2u
@@ -137,7 +129,7 @@ xcd2 D2 VSS cap_cmim w=8u l=8u
 xdroop1 TAPL1 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP1 window_droop
 xdroop2 TAPL2 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP2 window_droop
 xdroop3 TAPL3 D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP3 window_droop
-xrise1 TAPH1 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE1 window_rise
-xrise2 TAPH2 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE2 window_rise
-xrise3 TAPH3 D D2 SOURCE VREF ENAB ENWB VIN VSS RISE3 window_rise
+xrise1 TAPH1 D D2 ENAB ENWB VIN VSS RISE1 window_rise
+xrise2 TAPH2 D D2 ENAB ENWB VIN VSS RISE2 window_rise
+xrise3 TAPH3 D D2 ENAB ENWB VIN VSS RISE3 window_rise
 .ends window_detector
