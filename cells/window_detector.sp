@@ -15,8 +15,8 @@ xclamp VIN CLAMP X VSS sg13_lv_nmos w=0.6u l=0.5u
 
 * preset
 * X starts at VIN in power-down and D settles slowly after ENA, so X is pulled to VSS from ENA
-* until ENW and then rises to the clamp level from below. Without it DROOP1 pulsed to 0.26 V as
-* ENW rose at ss, 85 C.
+* until ENW and then rises to the clamp level from below, before the outputs arm. Without it
+* DROOP1 pulsed to 0.26 V as ENW rose at ss, 85 C.
 xpreset X PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * second stage
@@ -77,10 +77,24 @@ xon2 RISE ENWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * enables
 xenan ENAB ENA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xenap ENAB ENA VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+
+* delay the arming edge
+* The outputs arm 5 to 20 ns after ENW and disarm at once. Releasing the presets at ENW lifts
+* three X nodes together, their loads leave triode and kick D by about 30 mV, and at ff, 85 C
+* that pulled a RISE first stage past its trip for a few ns.
+xdln1 arm_b ENW VSS VSS sg13_lv_nmos w=0.15u l=8u
+xdlp1 arm_b ENW VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+xdlc arm_b VSS cap_cmim w=4u l=4u
+xdln2 arm arm_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xdlp2 arm arm_b VIN VIN sg13_lv_pmos w=0.6u l=0.13u
+
+* arm the outputs
 xwn1 ENWB ENA w1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xwn2 w1 ENW VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xwn2 w1 ENW w2 VSS sg13_lv_nmos w=0.6u l=0.13u
+xwn3 w2 arm VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xwp1 ENWB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xwp2 ENWB ENW VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+xwp3 ENWB arm VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xpn1 PRESET ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpn2 PRESET ENW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpp1 p1 ENW VIN VIN sg13_lv_pmos w=0.6u l=0.13u
