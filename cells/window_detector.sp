@@ -127,9 +127,11 @@ xrep2n D2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 xd2off D2 ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * third replica, for the DROOP second stages
-* Half a second stage, about 7 uA at tt. The PMOS diode keeps D3 above the NOR threshold.
-xrep3n D3 D VSS VSS sg13_lv_nmos w=0.15u l=0.3u
-xrep3p D3 D3 VIN VIN sg13_lv_pmos w=0.6u l=0.2u
+* An exact copy of a second stage, about 15 uA at tt. A half copy with a 0.15 um NMOS ran its
+* narrow device at another threshold, so at ff, 85 C the second stages balanced 65 mV above D
+* and DROOP set 17 to 21 mV late.
+xrep3n D3 D VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+xrep3p D3 D3 VIN VIN sg13_lv_pmos w=1.2u l=0.2u ng=2
 xd3off D3 ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 
 * bias decoupling
