@@ -2,8 +2,8 @@
 .subckt window_droop TAP D D3 CLAMP VREF PRESET ENWB VIN VSS DROOP
 
 * first stage
-* About 30 uA at tt, 2.5 replica fingers of 0.4/0.6 um. The input and load areas (1.9 and
-* 4.8 um2) set the offset, and the clamp, not a smaller device, sets the speed.
+* Two replica copies, about 30 uA at tt. The input and load areas (1.9 and 4.8 um2) set the
+* offset, and the clamp, not a smaller device, buys the speed.
 xin X TAP VIN VIN sg13_lv_pmos w=3.2u l=0.6u ng=8
 xld X D VSS VSS sg13_lv_nmos w=2.4u l=2u ng=4
 
@@ -45,11 +45,10 @@ xon2 DROOP ENWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * first stage
 * One replica copy, 15 uA at tt. The load also mirrors the replica clamp's 1.5%, which moves
-* RISE about 3 mV inward. A clamp here would hold X back as RISE asserts, and a current source
-* in its place added enough capacitance on X to push RISE past 2 ns at ss.
+* RISE about 3 mV inward. A clamp here would hold X back as RISE asserts, and with a current
+* source in its place RISE took 2.09 ns at ss, 85 C.
 xin X TAP VIN VIN sg13_lv_pmos w=1.6u l=0.6u ng=4
 xld X D VSS VSS sg13_lv_nmos w=1.2u l=2u ng=2
-
 
 * second stage
 * a copy of the second replica, so it balances at X = D and pulls up hard as X falls
@@ -79,9 +78,9 @@ xenan ENAB ENA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xenap ENAB ENA VIN VIN sg13_lv_pmos w=0.6u l=0.13u
 
 * delay the arming edge
-* The outputs arm 5 to 20 ns after ENW and disarm at once. Releasing the presets at ENW lifts
-* three X nodes together, their loads leave triode and kick D by about 30 mV, and at ff, 85 C
-* that pulled a RISE first stage past its trip for a few ns.
+* A weak pull-down on 24 fF delays arming, and disarming is immediate. Releasing the presets at
+* ENW lifts three X nodes together, their loads leave triode and kick D by about 30 mV, and at
+* ff, 85 C that pulled a RISE first stage past its trip for a few ns.
 xdln1 arm_b ENW VSS VSS sg13_lv_nmos w=0.15u l=8u
 xdlp1 arm_b ENW VIN VIN sg13_lv_pmos w=0.6u l=0.13u
 xdlc arm_b VSS cap_cmim w=4u l=4u
@@ -95,6 +94,8 @@ xwn3 w2 arm VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xwp1 ENWB ENA VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xwp2 ENWB ENW VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 xwp3 ENWB arm VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+
+* preset the DROOP first stages from ENA to ENW
 xpn1 PRESET ENAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpn2 PRESET ENW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xpp1 p1 ENW VIN VIN sg13_lv_pmos w=0.6u l=0.13u
@@ -127,7 +128,7 @@ xrep2n D2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 xd2off D2 ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * third replica, for the DROOP second stages
-* An exact copy of a second stage, about 15 uA at tt. A half copy with a 0.15 um NMOS ran its
+* An exact copy of a second stage, about 12 uA at tt. A half copy with a 0.15 um NMOS ran its
 * narrow device at another threshold, so at ff, 85 C the second stages balanced 65 mV above D
 * and DROOP set 17 to 21 mV late.
 xrep3n D3 D VSS VSS sg13_lv_nmos w=0.3u l=0.3u

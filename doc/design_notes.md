@@ -68,7 +68,7 @@ Attempt 1 resized the segments from 4.5 : 9 : 18 to 0.5 : 13 : 18 coarse units a
 - False DROOPs at wake-up at ss_cold came from 600 fF on the bias node, which settled in 150 ns, and from a third-replica NMOS of 0.2 um giving 0.5 uA. The cap is now 100 fF and the NMOS 0.5 um.
 - ngspice stopped with "timestep too small" at the hysteresis edges with a 1 ns step limit. The window bench runs at 0.5 ns.
 
-Still missed in the window detector: latency 1.1 to 1.5 ns at tt and up to 2.2 ns at ss against the 0.6 and 1.0 ns budgets, and about +-25 mV of threshold spread over six mismatch seeds at tt. Devices of 0.2 um were twice as fast but spread the thresholds by 24 mV sigma at the tap. The quantizer's step response is 5.8 ns at ss against 5 ns, and its outputs settle up to 169 ns after ENA against the plan's 30 ns.
+The first cut of the window detector missed its latency (1.1 to 1.5 ns at tt and up to 2.2 ns at ss, window output only) and showed about +-25 mV of threshold spread over six mismatch seeds at tt. Devices of 0.2 um were twice as fast but spread the thresholds by 24 mV sigma at the tap. The section Window detector below gives the present design. The quantizer's step response is 5.8 ns at ss against 5 ns, and its outputs settle up to 169 ns after ENA against the plan's 30 ns.
 
 ### Lock comparator
 
@@ -92,6 +92,54 @@ Attempt 2 moved DROOP[3] to the DT[0] tap (k = 73, -123 mV), with the tap's divi
 The first full sign-off run showed V_OUT swinging between 0.44 and 1.29 V for the whole 2 mA plateau at ff_hot, and droops of 560 mV on a 0.5 to 2 mA step at both ff corners. At VIN 1.32 V and RANGE 3 the async segments and the bleeder are two to three times stronger than at ss, because RANGE fingers correct for VIN but not for process. With window latencies of about 1 ns, an async segment throws V_OUT past +150 mV, the bleeder's 45 mA throws it below -150 mV, and each cross-clear hands over to the other side. Every clock then saw a latch set and estimated from whichever state it caught, so the loop never locked, and each run took up to 34 CPU-minutes.
 
 The controller now disarms the windows after three clocks in a row with a latch set, and arms them again at the next lock, as it does after wake-up. The coarse loop alone then settles, as it does in the wakeup bench at ff (346 and 366 ns). The first excursion of such an event is not cured by this, so the droop and overshoot rows at ff stay open. Sizing the segments against process, not only VIN, is the next step.
+
+## Window detector
+
+Each of the six window edges is a PMOS-input first stage on its ladder tap against an NMOS mirror load, biased from a replica whose PMOS gate sits at VREF, so every edge trips at the tap equal to VREF whatever VIN and the corner. A second stage and a gate follow, skewed toward the asserting edge. The replica is one RISE first stage (1.6/0.6 um PMOS in 4 fingers, 1.2/2 um NMOS diode in 2), about 15 uA at tt. The RISE first stages are copies of it. The DROOP first stages are two copies (3.2/0.6 um in 8 fingers, 2.4/2 um in 4), about 30 uA at tt.
+
+The first cut's DROOP output node X idled near VSS (0.27 V at tt) and took 0.95 ns after the tap crossing to reach the second stage's trip at X = D, because it had to integrate the small current difference over the whole swing. Each DROOP first stage now has an NMOS clamp from VIN into X. Its gate (CLAMP) sits one diode drop above D, made by a 0.2 uA source (a 0.15/4 um PMOS with VREF on its gate) into a diode whose source is D. X therefore idles about 100 mV below D at tt (85 to 220 mV over the three windows and the corners), and a crossing lifts it to D in 0.15 to 0.25 ns. At X = D each clamp carries its share of the replica clamp's current, which the replica diode also carries, so the mirror cancels it and the trip point stays at the tap equal to VREF. The RISE windows have no clamp, because their X falls as they assert. Their loads still mirror the replica clamp's 1.5%, which moves RISE about 3 mV inward.
+
+The DROOP second stage is an NMOS of 0.3/0.3 um against a PMOS load from a third replica that is an exact copy of it, so it balances at X = D with about 12 uA. The DROOP X nodes are pulled to VSS from ENA until ENW (PRESET), because they start at VIN in power-down while D settles slowly. The outputs arm after a delay on the arming edge only (a 0.15/8 um pull-down on 24 fF), and disarm at once. The DROOP taps now carry 16 fF of gate instead of 8 fF, so the lower caps of their dividers in the quantizer were reduced to keep each divider at its tap's ratio (xcd67, xcd71 and xcd75 at 10.67, 10.27 and 9.86 um).
+
+### Results
+
+The window_detector bench drives V_OUT through the compensated ladder. It takes the set points and hysteresis from 1 mV/ns ramps, and the latency from three 50 mV/ns falls, each firing one segment of a real async_array (SEL 0 at ss, 3 at tt, 5 at ff) into a source at that segment's window level with the other two segments held off. Latency runs from the tap crossing VREF to the segment at half its current. RISE latency runs from the tap crossing to RISE at half VIN, with latch inputs as load. Every figure below is from the schematic bench, one run a corner.
+
+| corner | latency ns | RISE latency ns | threshold error mV | hysteresis mV | iq uA | off nA |
+|---|---|---|---|---|---|---|
+| tt | 0.92 | 1.04 | 6.5 | 12.8 | 176 | 4.0 |
+| ss_cold | 1.39 | 1.85 | 6.8 | 14.0 | 51 | 0.2 |
+| ss_hot | 1.34 | 1.89 | 6.9 | 12.7 | 64 | 8.5 |
+| ff_cold | 0.68 | 0.72 | 7.3 | 15.8 | 441 | 8.5 |
+| ff_hot | 0.71 | 0.71 | 9.8 | 15.6 | 426 | 208 |
+
+The set points are taken against 0.95, 0.90, 0.85, 1.05, 1.10 and 1.15 V. The ladder's own ratios put the taps at 0.955, 0.901, 0.853, 1.049, 1.103 and 1.143 V, so up to 7 mV of the error is the ladder's.
+
+The mismatch row is far from met. A `--samples 30` run at tt was stopped after 23 of its 30 fixed-seed samples for lack of time, and 14 of those 23 missed 15 mV, the worst by 35.2 mV (sample 22). Each set point spread by 9 to 12 mV sigma at V_OUT, against about 4 mV that the row needs, and the latency spread with it from 0.70 to 1.42 ns. The kit's mismatch models include the ladder's rppd units, the replica is shared by all six windows, and the clamp lowers the first-stage gain near the trip, so the second stages' offsets reach the set points. These contributions have not been separated yet.
+
+The latency rows are not met. At tt segment 1 takes 0.85 ns: 0.15 ns for X to reach D, 0.3 ns more for the second stage to pull its output to the NOR threshold, 0.15 ns in the NOR and 0.2 ns in the async array's driver. The second stage is now the largest part, and its speed is bought with current. The detector already draws 176 uA at tt against the 160 uA planned. At ss the same chain takes 1.34 to 1.39 ns against 0.9 ns. The off current at ff, 85 C is 208 nA against 4 nA at tt, and its path has not been traced yet.
+
+### Design failures
+
+- The clamp bias was first pulled to VSS by an enable device on ENA instead of ENAB, so CLAMP sat at 1 mV and no clamp worked. The latency did not move until it was found on the waveform.
+- A pull-down on X in power-down drew 58 uA through the input PMOS, whose gate is the tap. The pull-down now acts only between ENA and ENW.
+- DROOP1 asserted at wake-up at ss, 0 C with the clamp in place, and pulsed to 0.26 V at ss, 85 C, because X started at VIN and still sat above D when ENW rose. The preset on X fixed it.
+- Releasing the presets at ENW lifted the three DROOP X nodes together. Their loads left triode, D jumped by 27 mV at ff, 85 C, and RISE1 pulsed to full swing for a few ns. The arming edge is now delayed.
+- A clamp device on the RISE X nodes, first added to balance the clamp current, held X back as RISE asserted. It moved every RISE set point about 7 mV outward at tt. A 0.15/4 um PMOS source in its place fed the clamp bias in power-down through a shared switch (200 nA off at tt), and with it RISE latency rose to 2.09 ns at ss, 85 C against 1.89 ns without it. Both were removed.
+- The third replica was first a half copy with a 0.15 um NMOS. The narrow device ran at another threshold, so at ff, 85 C the second stages balanced 65 mV above D and DROOP set 17 to 21 mV late. An exact copy fixed it and cut the latency by 0.2 ns at tt and 0.7 ns at ff, 85 C.
+- One ss, 85 C run stopped with "timestep too small" at the fast rise (962 ns, node vin) before the preset was added. The later runs at every corner did not repeat it, and its cause was not found.
+
+### Attempts at the latency rows
+
+| attempt | DROOP first stage / second stage, currents at balance | DROOP output after crossing at tt | detector current at tt | kept |
+|---|---|---|---|---|
+| first cut | 15 uA, no clamp / not measured | 1.25 ns | 110 uA | no |
+| 1 | 38 uA with clamp / 24 uA | 0.64 ns | 212 uA | no, the macro's quiescent row would break |
+| 2 | 30 uA with clamp / 15 uA from a half-copy replica | 0.85 ns | 173 uA | no, late set points at ff, 85 C |
+| 3 | as 2 with 0.4 um inputs, or a NOR of twice the width | 0.80 and 0.84 ns | 174 and 173 uA | no, the shorter inputs halve the gate area that matching needs |
+| 4 | 30 uA with clamp / 12 uA from an exact-copy replica | 0.63 ns (0.92 ns to half segment current) | 176 uA | yes |
+
+The DROOP output column of the first four lines comes from a shorter scratch deck with inverter loads in place of the async array. Attempt 4's figures are from the bench above. The next steps are a second stage that idles closer to its trip without more current, and a faster gate after it. The RISE rows pass at every corner.
 
 ## Strength monitor and controller
 
