@@ -115,7 +115,7 @@ The window_detector bench drives V_OUT through the compensated ladder. It takes 
 
 The set points are taken against 0.95, 0.90, 0.85, 1.05, 1.10 and 1.15 V. The ladder's own ratios put the taps at 0.955, 0.901, 0.853, 1.049, 1.103 and 1.143 V, so up to 7 mV of the error is the ladder's.
 
-The mismatch row is far from met. A `--samples 30` run at tt was stopped after 23 of its 30 fixed-seed samples for lack of time, and 14 of those 23 missed 15 mV, the worst by 35.2 mV (sample 22). Each set point spread by 9 to 12 mV sigma at V_OUT, against about 4 mV that the row needs, and the latency spread with it from 0.70 to 1.42 ns. The kit's mismatch models include the ladder's rppd units, the replica is shared by all six windows, and the clamp lowers the first-stage gain near the trip, so the second stages' offsets reach the set points. These contributions have not been separated yet.
+The mismatch row is far from met. A `--samples 30` run at tt was stopped after 23 of its 30 fixed-seed samples for lack of time, and 14 of those 23 missed 15 mV, the worst by 35.2 mV (sample 22). Each set point spread by 9 to 12 mV sigma at V_OUT, against about 4 mV that the row needs, and the latency spread with it from 0.70 to 1.42 ns. Three likely sources have not been separated yet: the ladder's rppd units, which the kit's mismatch models include, the replica that all six windows share, and the second stages, whose offsets reach the set points because the clamp lowers the first-stage gain near the trip.
 
 The latency rows are not met. At tt segment 1 takes 0.85 ns: 0.15 ns for X to reach D, 0.3 ns more for the second stage to pull its output to the NOR threshold, 0.15 ns in the NOR and 0.2 ns in the async array's driver. The second stage is now the largest part, and its speed is bought with current. The detector already draws 176 uA at tt against the 160 uA planned. At ss the same chain takes 1.34 to 1.39 ns against 0.9 ns. The off current at ff, 85 C is 208 nA against 4 nA at tt, and its path has not been traced yet.
 
