@@ -205,35 +205,36 @@ xdummy2 VSS VSS VSS rppd w=1u l=1.25u
 
 * tap compensation
 * Each tap has its own cmim divider to VOUT and VSS, sized to its resistive ratio with its gate
-* and wire load counted (8 fF for a window input, 25 and 50 fF for the quantizer inputs). Without
-* it the 12.5 kOhm tap source and about 270 fF of gates delay the taps by 2.3 to 2.8 ns on a
-* 50 mV/ns ramp.
+* load counted (16 fF for a DROOP input, 8 fF for a RISE input, 25 and 50 fF for the quantizer
+* inputs). Without it the 12.5 kOhm tap source and about 270 fF of gates delay the taps by 2.3
+* to 2.8 ns on a 50 mV/ns ramp. The caps to VSS are written by scripts/tap_caps.py, which takes
+* the drawn tap wiring off them, since 9 to 24 fF of it would otherwise hold each tap back.
 xcu75 VOUT TAPL3 cap_cmim w=12.45u l=12.45u
-xcd75 VSS TAPL3 cap_cmim w=10.13u l=10.13u
+xcd75 VSS TAPL3 cap_cmim w=9.62u l=9.62u
 xcu73 VOUT tap0 cap_cmim w=8.67u l=8.67u
-xcd73 VSS tap0 cap_cmim w=6.22u l=6.22u
+xcd73 VSS tap0 cap_cmim w=5.67u l=5.67u
 xcu71 VOUT TAPL2 cap_cmim w=12.11u l=12.11u
-xcd71 VSS TAPL2 cap_cmim w=10.53u l=10.53u
+xcd71 VSS TAPL2 cap_cmim w=10.05u l=10.05u
 xcu68 VOUT tap1 cap_cmim w=8.36u l=8.36u
-xcd68 VSS tap1 cap_cmim w=6.62u l=6.62u
+xcd68 VSS tap1 cap_cmim w=6.22u l=6.22u
 xcu67 VOUT TAPL1 cap_cmim w=11.76u l=11.76u
-xcd67 VSS TAPL1 cap_cmim w=10.92u l=10.92u
+xcd67 VSS TAPL1 cap_cmim w=10.45u l=10.45u
 xcu66 VOUT tap2 cap_cmim w=8.24u l=8.24u
-xcd66 VSS tap2 cap_cmim w=6.77u l=6.77u
+xcd66 VSS tap2 cap_cmim w=6.37u l=6.37u
 xcu64 VOUT tap3 cap_cmim w=9.95u l=9.95u
-xcd64 VSS tap3 cap_cmim w=8.03u l=8.03u
+xcd64 VSS tap3 cap_cmim w=7.61u l=7.61u
 xcu62 VOUT tap4 cap_cmim w=7.98u l=7.98u
-xcd62 VSS tap4 cap_cmim w=7.07u l=7.07u
+xcd62 VSS tap4 cap_cmim w=6.49u l=6.49u
 xcu61 VOUT TAPH1 cap_cmim w=11.22u l=11.22u
-xcd61 VSS TAPH1 cap_cmim w=11.48u l=11.48u
+xcd61 VSS TAPH1 cap_cmim w=11.24u l=11.24u
 xcu60 VOUT tap5 cap_cmim w=7.85u l=7.85u
-xcd60 VSS tap5 cap_cmim w=7.22u l=7.22u
+xcd60 VSS tap5 cap_cmim w=6.70u l=6.70u
 xcu58 VOUT TAPH2 cap_cmim w=10.94u l=10.94u
-xcd58 VSS TAPH2 cap_cmim w=11.74u l=11.74u
+xcd58 VSS TAPH2 cap_cmim w=11.51u l=11.51u
 xcu57 VOUT tap6 cap_cmim w=7.65u l=7.65u
-xcd57 VSS tap6 cap_cmim w=7.43u l=7.43u
+xcd57 VSS tap6 cap_cmim w=6.39u l=6.39u
 xcu56 VOUT TAPH3 cap_cmim w=10.75u l=10.75u
-xcd56 VSS TAPH3 cap_cmim w=11.92u l=11.92u
+xcd56 VSS TAPH3 cap_cmim w=11.70u l=11.70u
 
 
 * lock comparator feed
@@ -241,5 +242,5 @@ xcd56 VSS TAPH3 cap_cmim w=11.92u l=11.92u
 * comparator input.
 xfbr tap3 FB VSS rppd w=0.5u l=19u
 xfbu VOUT FB cap_cmim w=8.11u l=8.11u
-xfbd VSS FB cap_cmim w=7.82u l=7.82u
+xfbd VSS FB cap_cmim w=7.34u l=7.34u
 .ends quantizer

@@ -73,10 +73,10 @@ TAPS = {"TAPH3": 56, "tap6": 57, "TAPH2": 58, "tap5": 60, "TAPH1": 61, "tap4": 6
 
 # Tap capacitors, the side of the cap to VOUT and of the cap to VSS in um. The bottom
 # plates of a pair are the tap, so the pair shares one Metal5 plate.
-CAPS = [("TAPL3", 12.45, 10.13), ("tap0", 8.67, 6.22), ("TAPL2", 12.11, 10.53), ("tap1", 8.36, 6.62),
-        ("TAPL1", 11.76, 10.92), ("tap2", 8.24, 6.77), ("tap3", 9.95, 8.03), ("tap4", 7.98, 7.07),
-        ("TAPH1", 11.22, 11.48), ("tap5", 7.85, 7.22), ("TAPH2", 10.94, 11.74), ("tap6", 7.65, 7.43),
-        ("TAPH3", 10.75, 11.92), ("FB", 8.11, 7.82)]
+CAPS = [("TAPL3", 12.45, 9.62), ("tap0", 8.67, 5.67), ("TAPL2", 12.11, 10.05), ("tap1", 8.36, 6.22),
+        ("TAPL1", 11.76, 10.45), ("tap2", 8.24, 6.37), ("tap3", 9.95, 7.61), ("tap4", 7.98, 6.49),
+        ("TAPH1", 11.22, 11.24), ("tap5", 7.85, 6.70), ("TAPH2", 10.94, 11.51), ("tap6", 7.65, 6.39),
+        ("TAPH3", 10.75, 11.70), ("FB", 8.11, 7.34)]
 
 # channel tracks from the bottom; VOUT lowest, because it is reached from below at x > 0. The
 # comparators' inner nets share four tracks, one net a group, since their groups do not overlap.
