@@ -99,7 +99,7 @@ module controller
   logic                 lock_phase;
   logic                 unlock_pending;
   logic [2:0]           same_count;
-  logic [2:0]           floor_doublings;
+  logic [3:0]           floor_doublings;
 
   state_t               state_next;
   logic [CODE_BITS-1:0] code_next;
@@ -113,7 +113,7 @@ module controller
   logic                 lock_phase_next;
   logic                 unlock_pending_next;
   logic [2:0]           same_count_next;
-  logic [2:0]           floor_doublings_next;
+  logic [3:0]           floor_doublings_next;
   logic                 estimate_loaded;
   logic [3:1]           holda_next;
   logic [3:1]           clrb_next;
@@ -382,7 +382,7 @@ module controller
 
   // double the floor on consecutive floored estimates
   assign floor_doublings_next = (estimate_loaded && floor_start)
-      ? floor_doublings + 3'(floor_doublings != 3'(FLOOR_DOUBLINGS)) : '0;
+      ? floor_doublings + 4'(floor_doublings != 4'(FLOOR_DOUBLINGS)) : '0;
 
   // Hold off each async segment that an estimate counted and clear each bleeder segment
   // that it subtracted, until a capture after that edge shows the segment's own window

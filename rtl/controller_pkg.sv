@@ -15,11 +15,13 @@ package controller_pkg;
   // capture 190 ns after the first edge.
   localparam int WAKE_CLOCKS = 11;
 
-  // Least total that a droop estimate starts from, 2 coarse units in U6.10. A code of 0
+  // Least total that a droop estimate starts from, 1/8 coarse unit in U6.10. A code of 0
   // times any ratio stays 0. The floor doubles on each consecutive clock whose droop
-  // estimate starts from it, up to 32 units.
-  localparam logic [CODE_BITS-1:0] FLOOR_MIN = 16'd2048;
-  localparam int FLOOR_DOUBLINGS = 4;
+  // estimate starts from it, up to 32 units. It starts below the 0.5 mA code of the
+  // strongest corner (about 1/5 unit), because a floor of 2 units lifted every small droop
+  // at light load to 2 units and threw V_OUT into the upper windows.
+  localparam logic [CODE_BITS-1:0] FLOOR_MIN = 16'd128;
+  localparam int FLOOR_DOUBLINGS = 8;
 
   // gain exponents in code LSBs, 1/64 to 4 coarse units
   localparam int GAIN_MIN_EXPONENT = 4;

@@ -189,15 +189,19 @@ module controller_tb;
     estimate_case("rise 60 mV at RANGE 0", 6'd40, 2'd0, DT_RISE_60, 1020);
     estimate_case("ratio clamped at 0.25", 6'd40, 2'd0, DT_RISE_120, 640);
     estimate_case("saturation at 63 + 1023/1024", 6'd40, 2'd0, DT_DROOP_120, 4095);
-    // an empty code starts from the floor of 2048 LSBs: 2048 x 282/128 = 4512
-    estimate_case("floor from an empty code at droop 120 mV", 6'd0, 2'd0, DT_DROOP_120, 282);
+    // an empty code starts from the floor of 128 LSBs: 128 x 282/128 = 282, 17 fine units
+    estimate_case("floor from an empty code at droop 120 mV", 6'd0, 2'd0, DT_DROOP_120, 17);
 
-    // The floor doubles while each droop estimate starts from it, 2048 x 176/128 = 2816,
-    // then 4096, 8192, 16384 and 32768 times 176/128, and the code then grows by the
-    // ratio alone, 45056 x 176/128 = 61952, until it saturates.
+    // The floor doubles while each droop estimate starts from it, 128 x 176/128 = 176,
+    // then 256 to 32768 times 176/128, and the code then grows by the ratio alone,
+    // 45056 x 176/128 = 61952, until it saturates.
     $display("floor doubling from an empty code at RANGE 3");
     power_up(6'd0, 2'd3);
     DT = DT_DROOP_120;
+    tick(); check_code("floor of 1/8 unit", 11);
+    tick(); check_code("floor of 1/4 unit", 22);
+    tick(); check_code("floor of 1/2 unit", 44);
+    tick(); check_code("floor of 1 unit", 88);
     tick(); check_code("floor of 2 units", 176);
     tick(); check_code("floor of 4 units", 352);
     tick(); check_code("floor of 8 units", 704);
@@ -208,12 +212,16 @@ module controller_tb;
     check_held("floor doubling");
     power_down();
 
-    // After two floored clocks (2816, 5632) an in-range clock steps the code down by 1/4
+    // After six floored clocks (176 to 5632) an in-range clock steps the code down by 1/4
     // unit to 5376, and the next droop starts from the code, 5376 x 176/128 = 7392,
-    // since the floor is back at 2 units.
-    $display("floor back at 2 units after a clock without one");
+    // since the floor is back at 1/8 unit.
+    $display("floor back at 1/8 unit after a clock without one");
     power_up(6'd0, 2'd3);
     DT = DT_DROOP_120;
+    tick(); check_code("floor of 1/8 unit", 11);
+    tick(); check_code("floor of 1/4 unit", 22);
+    tick(); check_code("floor of 1/2 unit", 44);
+    tick(); check_code("floor of 1 unit", 88);
     tick(); check_code("floor of 2 units", 176);
     tick(); check_code("floor of 4 units", 352);
     DT = DT_IN_RANGE; UP = 1'b0;
@@ -386,8 +394,8 @@ module controller_tb;
     DT = DT_DROOP_60; UP = 1'b0; tick(); check_code("move down", 65);
     check("lock held after one clock", int'(LOCKED), 1);
     DT = DT_DROOP_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
-    // 1040 is below the floor, 2048 x 152/128 = 2432
-    check_code("estimate at droop 60 mV from the floor", 152);
+    // 1040 is above the floor, 1040 x 152/128 = 1235
+    check_code("estimate at droop 60 mV from the code", 77);
     check_armed("DT[1] exit", 3'b000, 3'b000);
     power_down();
 
@@ -405,8 +413,8 @@ module controller_tb;
     segment_estimate("bleeders 1 and 2 in range, floored at 0", DT_IN_RANGE, 3'b000, 3'b011, 3'b000, 0);
     power_down();
     enter_lock();
-    // the same on a droop starts from the floor, 2048 x 140/128 = 2240
-    segment_estimate("bleeders 1 and 2 at droop 30 mV, from the floor", DT_DROOP_30, 3'b000, 3'b011, 3'b000, 140);
+    // the same on a droop starts from the floor, 128 x 140/128 = 140, 8 fine units
+    segment_estimate("bleeders 1 and 2 at droop 30 mV, from the floor", DT_DROOP_30, 3'b000, 3'b011, 3'b000, 8);
     power_down();
 
     // power-down and wake-up sequencing
