@@ -105,6 +105,11 @@ cup up 0 2f
 rload vout 0 2k
 bload vout 0 i = v(i_low) - 0.5m + (v(i_high) - v(i_low)) * min(max((time - 15n) / 20n, 0), 1)
 
+* operating point aid
+* Without it the operating points at ss, 85 C fell back to gmin and source stepping and took
+* minutes each.
+.nodeset v(vout)=1.0
+
 * unit probes
 * One coarse and one fine unit held on at V_OUT = 1.0 V give the currents that set the code.
 vprobe_supply probe_in 0 {vdd}
