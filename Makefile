@@ -54,7 +54,7 @@ crossings: controller layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "crossings: $$bench at $$corner"; \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner \
 			> build/crossings/$$bench-$$corner.log 2>&1; \
 		grep -E "^$$bench |^row |Traceback|rror" build/crossings/$$bench-$$corner.log; \
 	done; done

@@ -120,3 +120,51 @@ Second review
      - Every tap has a cap_cmim divider to VOUT and VSS, sized to its ratio with its gate and wire load.
      - ``window_detector`` bench prints tap delay and latency. The ``bleeder`` and ``async_block`` benches include the tap loads.
      - fixed for the taps (tap delay under 0.1 ns), window latency still over budget
+
+Review of the revised asynchronous loop
+---------------------------------------
+
+The first whole-circuit build showed latched async segments and the bleeder handing V_OUT to each other in a relaxation cycle, so the asynchronous loop was revised and read again by hand, with nothing simulated. Findings 16 to 20 are that reading's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Status
+   * - 16
+     - ff, 1.32 V, 20 to 0.5 mA. A capture with only bleeder segment 1 on gives a code far above the load, DROOP[1] then clears the uncounted segments 2 and 3, and V_OUT is thrown about 290 mV high.
+     - serious
+     - The bleeder is released only by CLRB, at the edge of an estimate that subtracted its weight. DROOP[1] no longer clears it, and the async array and the bleeder may fight for up to one clock.
+     - ``segments`` bench (CLRB and ENW clear, a window pulse does not). Row ``async_overshoot`` on 20 and 12 to 0.5 mA at every corner. ``make review-runs``: load_step 20 to 0.5 and 12 to 0.5 mA at ff_cold at four clock phases.
+     - «S16»
+   * - 17
+     - ff, 1.32 V, 0.5 to 6 mA with DROOP[2] and DROOP[3] set early. Segment 3 latches, RISE[1] clears it, and the cycle repeats. A capture with all three segments on overestimates the load.
+     - serious
+     - Segment 3 is cleared only by the controller. An estimate whose capture shows segment 3 on leaves segments 1 and 2 out of C_tot.
+     - ``controller_tb`` case for the estimate with segment 3 on. Row ``async_droop`` on 0.5 to 20, 6 and 2 mA at every corner. ``make review-runs``: load_step 0.5 to 6 mA at ff_cold.
+     - «S17»
+   * - 18
+     - Doubling the first-stage current at most halves the first stage's part of the window delay, so the windows stay near 1.1 ns at ss_cold and segment 2 chatters by about 140 mV.
+     - serious
+     - DROOP first stages of up to 37 uA, and a first stage that changes too: its output is clamped about 100 mV below its trip point.
+     - ``window_detector`` bench at every corner, rows ``window_latency_tt`` and ``window_latency``. Row ``quiescent`` at tt.
+     - «S18»
+   * - 19
+     - CI. Even at the plan's limits the runs take about 372 CPU-minutes.
+     - moderate
+     - Every whole-circuit run within 5 CPU-minutes and CI within 200 CPU-minutes. Benches that feed no row stay out of CI.
+     - Every bench prints its CPU time, and .ci/run prints its total.
+     - «S19»
+   * - 20
+     - Wake-up. A strength comparator that settles just inside its budget is read unsettled, and SEL lands one class off.
+     - moderate
+     - STR and DT are first captured 190 ns after ENA, ENS stays high until that capture, and the coarse loop starts at the eleventh edge.
+     - ``strength_monitor`` bench, row ``strength_settle``. ``wakeup`` at every corner. ``reset_tb`` and ``controller_tb`` wake-up cases.
+     - «S20»
+
+The review of the first build's waveforms added a case that no reviewer raised. At ff_hot an estimate that subtracted the bleeder's weight emptied both codes, and a ratio times an empty code stays empty, so V_OUT fell below 0 V. A droop estimate on a code below a floor now starts from the floor, which doubles on each such clock (``controller_tb`` floor cases). The floor first started at 2 coarse units. The whole-circuit steady and load_step runs at tt then showed every small droop at 0.5 mA, where the code is about half a unit, lifted to 2 units and thrown into the upper windows, so the floor now starts at 1/8 unit, below the 0.5 mA code of every corner.

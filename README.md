@@ -2,24 +2,25 @@
 
 patrol-rail is an output-capacitor-free digital LDO hard macro for IHP SG13G2. It takes a 1.1 to 1.32 V input (VIN) and holds V_OUT at 1.000 V for a power-gated logic block that wakes with a 0.5 to 20 mA load. The only decoupling is 50 pF of cap_cmim inside the macro.
 
-Three loops share the output node. An asynchronous window detector latches PMOS segments on a droop and NMOS bleeder segments on an overshoot within about a nanosecond. A clocked coarse loop estimates the load from the droop, since a PMOS array in triode carries a current proportional to its drop, and jumps the coarse code to the present code times (V_DO + V_droop)/V_DO in a few clocks. Gain halving and a shift-register fine loop then hold V_OUT with fine units of 1/60 of a coarse unit.
+Three loops share the output node. An asynchronous window detector drives PMOS segments on a droop and latches NMOS bleeder segments on an overshoot within about a nanosecond. A clocked coarse loop estimates the load from the droop, since a PMOS array in triode carries a current proportional to its drop, and jumps the coarse code to the present code times (V_DO + V_droop)/V_DO in a few clocks. Gain halving and a shift-register fine loop then hold V_OUT with fine units of 1/60 of a coarse unit. A strength monitor reads the pass devices' strength at wake-up, and the controller sizes every async and bleeder segment from it.
 
 ```
 VIN ──┬────────────┬────────────┬──────────────────────────────┐
       │            │            │                              │
-  coarse array  fine array   async array, latched          comparator
-  64 units      64 units     3 segments                    bias (VREF
-  COARSE_ON     FINE_ON      DROOP, CLRA                    replicas)
+  coarse array  fine array   async array                   comparator
+  64 units      64 units     segments 1, 2 follow,         bias (VREF
+  COARSE_ON     FINE_ON      3 latched; DROOP, HOLDA, SEL   replicas)
       │            │            │                              │
 VOUT ─┴────────────┴────────────┴─────┬──────────┬──── bleeder, latched ── VSS
-      │                               │          │     RISE, CLRB
-   50 pF cap_cmim               rppd ladder     │
+      │                               │          │     RISE, CLRB, SEL
+   50 pF cap_cmim               rppd ladder (drawn)
                                 taps ──> quantizer, 7 LTTC ───── DT[6:0] ───┐
                                 taps ──> window detector ── DROOP/RISE[3:1] ─┤
                                 FB ───> StrongARM lock comparator ── UP ────┤
+                  strength monitor (ENS) ── STR[1:0] ───────────────────────┤
                                                                              v
 CLK 50 MHz, RST_N, EN, RANGE[1:0], START[5:0] ─────────────────────> controller (SystemVerilog)
-                        COARSE_ON[63:0] FINE_ON[63:0] CLRA[3:1] CLRB[3:1] ENA ENW LOCKED
+            COARSE_ON[63:0] FINE_ON[63:0] HOLDA[3:1] CLRB[3:1] SEL[2:0] ENA ENW ENS
 ```
 
 ## Results
@@ -74,9 +75,9 @@ Five of the twenty load_step runs of the full run gave no figure: two stopped wi
 | RANGE[1:0] | static input | dropout entry V_DO = 0.10, 0.17, 0.25 or 0.32 V. Set it to the lowest entry not below VIN - 1.0 V |
 | START[5:0] | static input | coarse code loaded at wake-up, in coarse units (one unit is about 1 mA at tt) |
 
-The analog macro (cells/patrol_rail.sp) and the controller (cells/controller.sp, which wraps the SystemVerilog in rtl/ for d_cosim) meet at COARSE_ON[63:0], FINE_ON[63:0], CLRA[3:1], CLRB[3:1], ENA and ENW from the controller, and DT[6:0], DROOP[3:1], RISE[3:1], ASYNC[3:1], BLEED[3:1] and UP from the macro. benches/regulator.sp connects the two with the bench's pin drivers.
+The analog macro (cells/patrol_rail.sp) and the controller (cells/controller.sp, which wraps the SystemVerilog in rtl/ for d_cosim) meet at COARSE_ON[63:0], FINE_ON[63:0], HOLDA[3:1], CLRB[3:1], SEL[2:0], ENA, ENW and ENS from the controller, and DT[6:0], DROOP[3:1], RISE[3:1], ASYNC[3:1], BLEED[3:1], STR[1:0] and UP from the macro. benches/regulator.sp connects the two with the bench's pin drivers.
 
-After enable, the controller loads START, waits ten clocks for the comparators, and then runs the coarse loop. The windows, async array and bleeder stay disarmed until the first lock, and they are disarmed again after three clocks in a row with a latch set, until the next lock.
+After enable, the controller raises ENA and ENS, loads START, captures STR and DT on the falling edge 190 ns after ENA, loads SEL = RANGE + STR0 + STR1 and starts the coarse loop at the eleventh edge. The windows, async array and bleeder are armed (ENW) at the first lock and stay armed until power-down.
 
 ## Getting started
 
@@ -89,7 +90,7 @@ python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt
 make demo
 ```
 
-It builds the controller, runs the step, and writes build/demo/load_step_tt.png with V_OUT, the load and the number of coarse and fine units on. The run takes about 8 CPU-minutes.
+It builds the controller and the quantizer's layout, runs the step, and writes build/demo/load_step_tt.png with V_OUT, the load and the number of coarse and fine units on, whatever the rows say. The run takes about 13 CPU-minutes.
 
 The test command, which CI runs through .ci/run, is:
 
@@ -97,7 +98,9 @@ The test command, which CI runs through .ci/run, is:
 make test
 ```
 
-It builds the controller from source, runs its Icarus tests and an ngspice smoke deck, runs pytest, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
+It builds the controller from source and the quantizer's GDS from scripts/draw_quantizer.py, runs the controller's Icarus tests and an ngspice smoke deck, runs pytest, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. .ci/run also prints the CPU and wall time of the whole job.
+
+Two more targets run outside CI and are recorded in doc/design_notes.md: `make review-runs` (the whole-circuit load steps of the design review at four clock phases, about 14 runs) and `make crossings` (each block's bench at the range crossings, benches/crossings.toml).
 
 While you design, run one bench at one corner into a folder of your own:
 
@@ -118,8 +121,8 @@ signoff sim signoff/patrol_rail.toml quantizer --corner tt --out build/sim
 | scripts | generators and plotting |
 | doc | design notes and the design review |
 
-cells/coarse_array.sp and cells/fine_array.sp are generated by scripts/make_arrays.py.
+cells/coarse_array.sp, cells/fine_array.sp and benches/frozen_code.sp are generated by scripts/make_arrays.py. The controller's weight tables are written by scripts/segment_weights.py, and the quantizer's lower tap caps by scripts/tap_caps.py from the extracted layout.
 
 ## Not yet built
 
-The real-number model, the logic bench around it, the controller's pass through the stock OpenROAD flow, the quantizer's layout, the datasheet, and the planted faults in the layout and the logic and the one that must move a figure of the model are not built yet. Each stands in signoff/pending, beside the rows that are not met. doc/design_review.rst says which run covers each review finding, and doc/design_notes.md keeps the design failures and each attempt at a missed limit.
+The real-number model, the logic bench around it, the controller's pass through the stock OpenROAD flow, the datasheet, and the planted faults in the logic and the one that must move a figure of the model are not built yet. Each stands in signoff/pending, beside the rows that are not met. doc/design_review.rst says which run covers each review finding, and doc/design_notes.md keeps the design failures and each attempt at a missed limit.

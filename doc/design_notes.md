@@ -109,6 +109,8 @@ load_step at tt gives 217 mV against 200 mV. The async block bench (code frozen)
 
 Attempt 1 resized the segments from 4.5 : 9 : 18 to 0.5 : 13 : 18 coarse units at RANGE 0, so that more current arrives at -100 mV. The async block bench at tt gave 197 mV before this change, and the whole-circuit step gives 217 mV after it. The cure that the analysis points to is a shorter window latency, which the window detector cannot reach at 12 uA a first stage without losing matching, or a deeper first or second segment that does not upset the light-load behaviour above. This row stays pending until further attempts are recorded.
 
+Attempt 3 is the revised async loop (following segments 1 and 2, latched segment 3, strength classes, the faster windows of the section Window detector). In the sign-off run of 23 December 2026 the 0.5 to 20 mA step gives 169.7 mV at tt, 214.3 mV at ff_cold and 218.9 mV at ss_cold, and the async block bench with the code frozen gives 176.6 mV at tt and 219.9 mV at ss_hot. At ss the window latency of 1.35 to 1.40 ns is still the cause. The 5 to 20 mA step at ss misses for another reason, given under Whole circuit after the revised async loop. The row stays pending with these figures.
+
 ### Quantizer and window detector
 
 - The uncompensated 50 kOhm ladder lagged 2.3 to 2.8 ns at the window taps on a 50 mV/ns ramp, because each tap's 12.5 kOhm source drove about 270 fF of gates. Every tap now has a cap_cmim pair to VOUT and VSS sized to its ratio with its gate and wire load counted (about 4.1 pF in all). The lag fell to under 0.1 ns and DROOP[1]'s latency from 3.8 to 1.1 ns at tt (window_detector bench).
@@ -144,7 +146,7 @@ Attempt 2 moved DROOP[3] to the DT[0] tap (k = 73, -123 mV), with the tap's divi
 
 The first full sign-off run showed V_OUT swinging between 0.44 and 1.29 V for the whole 2 mA plateau at ff_hot, and droops of 560 mV on a 0.5 to 2 mA step at both ff corners. At VIN 1.32 V and RANGE 3 the async segments and the bleeder are two to three times stronger than at ss, because RANGE fingers correct for VIN but not for process. With window latencies of about 1 ns, an async segment throws V_OUT past +150 mV, the bleeder's 45 mA throws it below -150 mV, and each cross-clear hands over to the other side. Every clock then saw a latch set and estimated from whichever state it caught, so the loop never locked, and each run took up to 34 CPU-minutes.
 
-The controller now disarms the windows after three clocks in a row with a latch set, and arms them again at the next lock, as it does after wake-up. The coarse loop alone then settles, as it does in the wakeup bench at ff (346 and 366 ns). The first excursion of such an event is not cured by this, so the droop and overshoot rows at ff stay open. The strength classes now size the segments against process as well (see Async array and bleeder), and at the five corners every segment is within 10% of its design current.
+A chatter lockout that disarmed the windows after three clocks in a row with a latch set was tried next. It stopped the cycle but left V_OUT unsupported for about 80 ns, and on a 0.5 to 2 mA step at tt V_OUT fell to 0.72 V. It was removed with the revised async loop: segments 1 and 2 follow their windows, segment 3 latches, the bleeder is released only by CLRB, and the strength classes size every segment against process as well (see Async array and bleeder), so that at the five corners every segment is within 10% of its design current.
 
 ## Window detector
 
@@ -278,3 +280,25 @@ controller_tb (394 checks) and reset_tb (55 checks) pass in Icarus, and controll
 - The second replica's PMOS of 0.3/0.3 um with its gate at D near 0.37 V carried so much current that its switch dropped 0.46 V and it ran in triode, which read tt as 00. It is now 0.3/1 um against a 0.6/0.5 um diode, and D2 sits near 0.4 V.
 - ENS low drew 74 nA at ff_hot, against 10 nA. A long lv NMOS leaks 8 to 13 nA/um at ff, 85 C and 1.32 V (1.9 nA/um at minimum length), and the mirror outputs, second-stage loads, enable switches and output buffers each held the full supply. Drain switches on the mirror outputs and second-stage loads, two-device stacks on every enable switch and one output stage per comparator brought it to 6.2 nA.
 - Four fingers of 0.3 um and first stages of about 1 um2 read 6 of 30 tt mismatch samples wrong (taps spread 6.7 mV sigma). Twelve fingers of 0.9 um, 8 um2 mirror outputs and 4 um2 first-stage devices with matched source switches reduced it to the one ss_hot miss above. First stages of 8 um2 slowed settling at ss_hot to 117 ns and were not kept.
+
+## Quantizer layout
+
+scripts/draw_quantizer.py draws the quantizer and its ladder with the kit's PCells, one at a time, and `make layout` writes build/layout/quantizer.gds. The NMOS row lies below a channel of Metal3 tracks and the PMOS row above it. Stubs reach the tracks on Metal2 from below and on Metal4 from above, so the two rows never cross. The shared bias and enable devices come first, then the common-centroid group (dummy, replica, centre input, centre input, replica, dummy), then one group for each comparator with its NMOS and PMOS parts starting at the same x. The ladder is a serpentine row of 128 rppd units of 1/1.25 um with a dummy at each end, and each tap reaches the channel on Metal4. The tap caps sit in two rows of seven pairs, each pair sharing its Metal5 plate, which is the tap. Every port is labelled on its Metal3 track. The block measures 43568 um2 and passes the kit's KLayout DRC and the LVS of `signoff run signoff/quantizer.toml`.
+
+Drawing it meant these changes to the schematic: the estimated wire caps went, the lower tap caps are written with their VSS plate first (the PCell's top plate), and two devices below the PCells' 0.3 um finger became 0.3 um wide (the LTTC's ENAB pull-down, and its threshold PMOS at 0.3/0.6 um to keep its ratio).
+
+### Design failures
+
+- The first drawing ran every track across the whole block. The extraction put about 90 fF on every net, and the extracted quantizer bench at tt lost DT[0] and DT[6] altogether, with the centre comparator 19.8 ns late on a 40 mV step (3.3 ns on the schematic). Tracks now run only between their outermost stubs, each comparator's devices form one group aligned in both rows, and the comparators' inner nets share four tracks, one net a group, which cut the channel from 54 to 28 tracks.
+- That left the centre comparator at 13.5 ns. Removing every extracted cap from a copy of the netlist gave 3.2 ns, and keeping only the caps on the first-stage outputs X gave 10.6 ns, so X sets the delay: about 10 fF of wiring against a first stage that slews on a few uA. Moving the X track next to the PMOS row and the centre group next to the common-centroid group took it from 14.9 to 13.5 ns. The 5 ns budget for an LTTC is not met on the extracted netlist. The centre threshold holds (2.7 mV at tt, extracted), because the delay is the same both ways.
+- The drawn tap wiring adds 9 to 24 fF to each tap, which would hold the taps back on a fast ramp by about 10% of their step. scripts/tap_caps.py reads the extraction, takes the wiring beyond the 2 fF that the design counted off each lower cap, and writes the sizes into cells/quantizer.sp and the drawing script. A second pass moved no cap by more than 0.02 um.
+
+## Whole circuit after the revised async loop
+
+The runs below are from `signoff run signoff/patrol_rail.toml` on 23 December 2026 (schematic, with the quantizer extracted from its layout), unless named otherwise.
+
+- At tt the loop now holds the 0.5 to 20 mA step: 169.7 mV droop, 161.5 mV overshoot and 549 ns recovery, against 217 mV, 194 mV and 309 ns in the first build.
+- The first whole-circuit run with the revised loop still cycled at 0.5 mA, and steady at tt read 1644 uA of quiescent current. The waveform showed the droop floor at work: every small droop estimate with the 0.5 mA code of about half a unit started from the floor of 2 units, threw V_OUT into the upper windows and latched the bleeder. The floor now starts at 1/8 unit, and steady at tt reads 260.6 uA.
+- At light load the coarse loop's estimates on consecutive clocks compound, because V_OUT settles over several clocks there. At wake-up at tt (0.5 mA) three estimates took the code from 0.75 to 0.36 units against the 0.47 that the load needs, the loop locked 45 mV low, and V_OUT came back only through the fine loop and a later estimate. That drift is what ripple_light reads at tt (63.9 mV against 40). A clock that holds the code after each estimate from the window alone was drafted in the controller. It moves 24 of the 402 expected values of controller_tb, and it was not finished, so the row stays open.
+- At ss_cold and ss_hot with 5 mA before the step, the gain-halving loop never reached LOCK in the 0.7 us before the step (the code hunted between 10 and 13 units with the same settling cause), so the windows were never armed and the 5 to 20 mA step took V_OUT to about 0 V (droop 1136 mV at ss_cold and 1033 mV at ss_hot). Arming the windows at the first coarse clock instead of the first lock, or the settling clock above, are the next attempts.
+- With trapezoidal integration and reltol = 1e-3, nine of the 31 whole-circuit runs stopped with "timestep too small", each during a burst of window and bleeder activity at light load. They give no figure, so their rows are open. The first build's runs with Gear integration stopped the same way at ff_cold, so the integration method alone is not the cause.
