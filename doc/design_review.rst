@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading alone, against the specification. A second review added five cases later. Nothing was simulated in either review, so their numbers are hand estimates. This table keeps each finding, the change made, the test or run that covers it and its status. A status of *open* means the covering run exists and the finding is not yet shown fixed. Figures quoted in a status come from schematic runs named in the README's results table.
+The plan was reviewed before design work by reading alone, against the specification. A second review added five cases later. Nothing was simulated in either review, so their numbers are hand estimates. This table keeps each finding, the change made, the test or run that covers it and its status. A status of *open* means the covering run exists and the finding is not yet shown fixed. Figures quoted in a status come from the sign-off run of 23 December 2026 (schematic, with the quantizer extracted from its layout) unless named otherwise.
 
 First review
 ------------
@@ -20,8 +20,8 @@ First review
      - ss at 1.1 V, 0.5 to 20 mA. Window-driven async segments that are not latched chatter at a window edge with a 7 mA deficit and droop 300 to 390 mV.
      - serious
      - Async segments are latched, set by their window and cleared by RISE[1] or by the controller. Windows have about 15 mV hysteresis. Fingers follow RANGE.
-     - ``async_block`` bench (code frozen, 20 mA ramp) at ss_cold, ss_hot and ff_cold, printing ``droop_mv``. ``load_step`` with ``phase`` at 0, 5, 10 and 15 ns.
-     - open
+     - ``async_block`` bench (code frozen, the real arrays) at every corner, rows ``async_droop`` and ``async_overshoot``. ``make review-runs`` with ``phase`` at 0, 5, 10 and 15 ns.
+     - revised by findings 16 to 18; ``async_droop`` met at tt and ff, missed at ss (219.9 mV), listed pending
    * - 2
      - tt, 5 mA, first in-range clock. Gain halving that starts at 4 coarse units throws V_OUT out of range and never reaches LOCK.
      - serious
@@ -63,7 +63,7 @@ First review
      - serious
      - ``sink_ma`` is taken with every segment latched at 1.05 V, ``delay_ns`` per segment from its own window crossing. Fingers follow RANGE.
      - ``bleeder`` bench at every corner.
-     - sink met (23.4 mA at ss_hot), delay open (4.19 ns at ss_cold)
+     - met: ``bleeder_sink`` at least 22.2 mA (ff_hot), ``bleeder_delay`` at most 2.06 ns (ss_hot)
    * - 9
      - ff_hot, power-down. The pass arrays leak about 9 uA against the 2 uA stretch row.
      - moderate
@@ -95,13 +95,13 @@ Second review
      - serious
      - In LOCK, four equal UP decisions return the controller to gain halving with a fresh G.
      - ``controller_tb`` four-equal case. Row ``small_release``: ``load_step`` 20 to 14 mA at ss_hot, printing ``return_error_mv``, the final mean against the locked mean before the step.
-     - fixed, 0.01 mV
+     - fixed in the logic, but the row reads 21.5 mV at ss_hot in the sign-off run of 23 December 2026, listed pending
    * - 12
      - ff_cold, 12 to 0.5 mA after a falling edge. Bleeder segments latch more current than the array supplies and the cross-clears throw V_OUT past 200 mV.
      - serious
-     - Not fixed yet. Segment 3 would be split into parts that engage in turn while RISE[3] stays high.
-     - A 12 to 0.5 mA step at several phases is not built yet.
-     - open, listed pending
+     - The cross-clears are gone: the bleeder is released only by CLRB at an estimate that subtracted it (finding 16), and segment 3 is not split.
+     - Row ``async_overshoot`` on 12 to 0.5 mA at every corner. ``make review-runs`` at four clock phases at ff_cold.
+     - met in the async block bench (at most 172.3 mV at ff_hot); the review runs are not run yet, listed pending
    * - 13
      - The bleeder delay row passes with half the rated current at 3 ns.
      - moderate
@@ -119,7 +119,7 @@ Second review
      - serious
      - Every tap has a cap_cmim divider to VOUT and VSS, sized to its ratio with its gate and wire load.
      - ``window_detector`` bench prints tap delay and latency. The ``bleeder`` and ``async_block`` benches include the tap loads.
-     - fixed for the taps (tap delay under 0.1 ns), window latency still over budget
+     - fixed for the taps, with the drawn tap wiring taken off the caps (scripts/tap_caps.py); window latency still over budget, listed pending
 
 Review of the revised asynchronous loop
 ---------------------------------------
@@ -141,30 +141,30 @@ The first whole-circuit build showed latched async segments and the bleeder hand
      - serious
      - The bleeder is released only by CLRB, at the edge of an estimate that subtracted its weight. DROOP[1] no longer clears it, and the async array and the bleeder may fight for up to one clock.
      - ``segments`` bench (CLRB and ENW clear, a window pulse does not). Row ``async_overshoot`` on 20 and 12 to 0.5 mA at every corner. ``make review-runs``: load_step 20 to 0.5 and 12 to 0.5 mA at ff_cold at four clock phases.
-     - «S16»
+     - met where measured, ``async_overshoot`` at most 172.3 mV (ff_hot); the review runs are built but not run, listed pending
    * - 17
      - ff, 1.32 V, 0.5 to 6 mA with DROOP[2] and DROOP[3] set early. Segment 3 latches, RISE[1] clears it, and the cycle repeats. A capture with all three segments on overestimates the load.
      - serious
      - Segment 3 is cleared only by the controller. An estimate whose capture shows segment 3 on leaves segments 1 and 2 out of C_tot.
      - ``controller_tb`` case for the estimate with segment 3 on. Row ``async_droop`` on 0.5 to 20, 6 and 2 mA at every corner. ``make review-runs``: load_step 0.5 to 6 mA at ff_cold.
-     - «S17»
+     - ``async_droop`` met at tt and ff (at most 185.4 mV), missed at ss (219.9 mV at ss_hot) through the window latency, listed pending
    * - 18
      - Doubling the first-stage current at most halves the first stage's part of the window delay, so the windows stay near 1.1 ns at ss_cold and segment 2 chatters by about 140 mV.
      - serious
      - DROOP first stages of up to 37 uA, and a first stage that changes too: its output is clamped about 100 mV below its trip point.
      - ``window_detector`` bench at every corner, rows ``window_latency_tt`` and ``window_latency``. Row ``quiescent`` at tt.
-     - «S18»
+     - open: 0.925 ns at tt and 1.40 ns at ss_cold, listed pending; ``quiescent`` met, 260.6 uA at tt
    * - 19
      - CI. Even at the plan's limits the runs take about 372 CPU-minutes.
      - moderate
      - Every whole-circuit run within 5 CPU-minutes and CI within 200 CPU-minutes. Benches that feed no row stay out of CI.
      - Every bench prints its CPU time, and .ci/run prints its total.
-     - «S19»
+     - open: whole-circuit runs take 7 to 24 CPU-minutes and the macro's sign-off run 342 CPU-minutes, listed pending
    * - 20
      - Wake-up. A strength comparator that settles just inside its budget is read unsettled, and SEL lands one class off.
      - moderate
      - STR and DT are first captured 190 ns after ENA, ENS stays high until that capture, and the coarse loop starts at the eleventh edge.
      - ``strength_monitor`` bench, row ``strength_settle``. ``wakeup`` at every corner. ``reset_tb`` and ``controller_tb`` wake-up cases.
-     - «S20»
+     - fixed: ``strength_settle`` at most 67.1 ns (ss_hot), ``wakeup`` met at every corner (at most 446.7 ns)
 
 The review of the first build's waveforms added a case that no reviewer raised. At ff_hot an estimate that subtracted the bleeder's weight emptied both codes, and a ratio times an empty code stays empty, so V_OUT fell below 0 V. A droop estimate on a code below a floor now starts from the floor, which doubles on each such clock (``controller_tb`` floor cases). The floor first started at 2 coarse units. The whole-circuit steady and load_step runs at tt then showed every small droop at 0.5 mA, where the code is about half a unit, lifted to 2 units and thrown into the upper windows, so the floor now starts at 1/8 unit, below the 0.5 mA code of every corner.
