@@ -25,41 +25,54 @@ CLK 50 MHz, RST_N, EN, RANGE[1:0], START[5:0] ───────────�
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematic, with the kit's PSP models, junction areas from the kit's defaults and the estimated wire loads that the cells carry. Nothing is drawn or extracted yet. The figures are from one full `signoff run signoff/patrol_rail.toml` on 8 cores, before two later changes (the chatter lockout in the controller and the lock comparator's wider ramp), which the CI run repeats. The worst corner is named where a row runs at several.
+The figures below come from the CI run of 23 December 2026 (`.ci/run` on a clean clone, 8 cores), in ngspice 45 with the kit's PSP models. Every cell is simulated from its schematic except the quantizer and its ladder, which are simulated from the netlist extracted from the drawn layout. Each row gives the worst corner. "No figure" means that some runs stopped with "timestep too small", and such a row is a miss. Every miss stands in signoff/pending with its reason.
 
-| row | limit | figure | where | bench | CPU s at tt |
-|---|---|---|---|---|---|
-| regulation_tt | at most 20 mV | 0.43 mV | tt | steady | 450 |
-| regulation | at most 20 mV | 4.71 mV | ff_hot | steady | |
-| ripple_light | at most 40 mV | 31.4 mV | ff_cold | steady | |
-| ripple_heavy | at most 10 mV | 11.2 mV, missed | ss_hot | steady | |
-| load_regulation | at most 20 mV | 7.74 mV | ff_hot | steady | |
-| quiescent | at most 300 uA | 196 uA | tt | steady | |
-| droop | at most 200 mV | 217 mV at tt, 249 mV at ss_cold, 562 mV at ff_cold, missed | 0.5 to 20 mA (tt), 0.5 to 2 mA (ff) | load_step | 500 |
-| overshoot | at most 200 mV | 194 mV at tt, 299 mV at ff_hot, missed | 20 to 0.5 mA | load_step | |
-| recovery | at most 1000 ns | 309 ns at tt, 303 ns at ss_cold, not settled at ff | 0.5 to 2 mA | load_step | |
-| recovery_tt (stretch) | at most 600 ns | 309 ns | tt, 0.5 to 2 mA | load_step | |
-| wakeup | at most 1000 ns | 366 ns | ss_hot | wakeup | 605 |
-| pd_current (stretch) | at most 2 uA | 4.76 uA, missed | ff_hot | wakeup | |
-| bleeder_sink | at least 20 mA | 23.4 mA | ss_hot | bleeder | 39 |
-| bleeder_delay | at most 3 ns | 4.19 ns, missed | ss_cold | bleeder | |
-| quantizer_center | at most 15 mV | 3.56 mV | ss_hot | quantizer | about 6 |
-| quantizer_center_mismatch | at most 15 mV | 11.6 mV | tt, 30 samples | quantizer | |
-| quantizer_order_mismatch | at least 5 mV | 15.8 mV | tt, 30 samples | quantizer | |
-| lock_offset | at most 10 mV | 1.0 mV | ff_hot | lock_comparator | about 20 |
-| lock_offset_mismatch | at most 10 mV | 4.83 mV | tt, 30 samples | lock_comparator | |
-| model_droop, logic_bench, flow_* | | not built | | | |
+| row | limit | figure | where |
+|---|---|---|---|
+| regulation_tt | at most 20 mV | 0.6 mV | tt |
+| regulation | at most 20 mV | 0.73 mV where measured, no figure at ff_cold and ff_hot | ss_cold |
+| ripple_light | at most 40 mV | 63.9 mV, missed | tt |
+| ripple_heavy | at most 10 mV | 13.2 mV, missed | ss_cold |
+| load_regulation | at most 20 mV | 2.9 mV where measured, no figure at ff | tt |
+| quiescent | at most 300 uA | 260.6 uA | tt |
+| droop | at most 200 mV | 219 mV on 0.5 to 20 mA, 1136 mV on 5 to 20 mA, missed; 7 of 20 runs no figure | ss_cold |
+| overshoot | at most 200 mV | 190.7 mV where measured; 7 of 20 runs no figure | ff_cold |
+| recovery | at most 1000 ns | 1120 ns, missed; 7 of 20 runs no figure | ff_cold, 0.5 to 20 mA |
+| recovery_tt (stretch) | at most 600 ns | 549 ns on 0.5 to 20 mA | tt |
+| wakeup | at most 1000 ns | 446.7 ns | ss_hot |
+| pd_current (stretch) | at most 2 uA | 4.91 uA, missed | ff_hot |
+| bleeder_sink | at least 20 mA | 22.2 mA | ff_hot |
+| bleeder_delay | at most 3 ns | 2.06 ns | ss_hot |
+| quantizer_center | at most 15 mV | 3.71 mV (extracted) | ss_hot |
+| quantizer_center_mismatch | at most 15 mV | 11.6 mV (extracted) | tt, 30 samples |
+| quantizer_order_mismatch | at least 5 mV | 15.5 mV (extracted) | tt, 30 samples |
+| lock_offset | at most 10 mV | 0.80 mV | ff_cold |
+| lock_offset_mismatch | at most 10 mV | 4.83 mV | tt, 30 samples |
+| model_droop, logic_bench, flow_* | | not built | |
+
+The drawn quantizer's own configuration (signoff/quantizer.toml) passes: DRC, LVS, and a centre error within 15 mV at tt, ss_cold and ff_hot on the extracted netlist.
 
 The project adds rows of its own from the design reviews:
 
-| row | limit | figure | where | bench |
-|---|---|---|---|---|
-| async_droop | at most 200 mV | 257 to 425 mV, missed | ss_cold, ss_hot, ff_cold | async_block |
-| bleeder_full | at most 3 ns | 2.61 ns | ss_hot | bleeder |
-| droop_phase | at most 200 mV | 217 to 224 mV, missed | tt, step 5, 10 and 15 ns after an edge | load_step |
-| small_release | at most 10 mV | 0.01 mV | ss_hot, 20 to 14 mA | load_step |
+| row | limit | figure | where |
+|---|---|---|---|
+| async_droop | at most 200 mV | 219.9 mV, missed | ss_hot, code frozen |
+| async_overshoot | at most 200 mV | 172.3 mV | ff_hot, code frozen |
+| bleeder_full | at most 3 ns | 2.09 ns | ss_hot |
+| small_release | at most 10 mV | 21.5 mV, missed | ss_hot, 20 to 14 mA |
+| segment_strength | within 20% | -10.0% | ff_hot |
+| async_sink | at least 22 mA | 22.9 mA | ss_hot |
+| async_first, bleed_first | at most 3.5 and 1.2 mA | 3.28 and 1.17 mA | ss_cold, ff_cold |
+| bleed_strongest | at most 26 mA | 24.5 mA | ff_cold |
+| strength_settle | at most 180 ns | 67.1 ns | ss_hot |
+| async_latency | at most 0.25 ns | 0.222 ns | ss_hot |
+| window_latency_tt | at most 0.6 ns | 0.925 ns, missed | tt |
+| window_latency | at most 0.9 ns | 1.40 ns, missed | ss_cold |
+| window_threshold | at most 15 mV | 9.66 mV | ff_hot |
+| window_threshold_mismatch | at most 15 mV | no figure (one sample stopped), missed | tt, 30 samples |
+| window_rise_latency | at most 2 ns | 1.86 ns | ss_hot |
 
-Five of the twenty load_step runs of the full run gave no figure: two stopped with "timestep too small" and three at the ff corners ran past their 40-minute limit while V_OUT oscillated. Every miss stands in signoff/pending with its reason. The plan budgets 5 CPU-minutes for a whole-circuit run. At tt the runs take 7.5 to 10 CPU-minutes, and at the ff corners, where the loop oscillates, up to 34.
+CPU time: a whole-circuit run takes 7 to 24 CPU-minutes (load_step 7 to 24, steady about 10, wakeup about 3.5) against the 5 CPU-minutes planned, and the async block bench 4 to 8 CPU-minutes a corner. The CI log gives the total for the whole job.
 
 ## Pins
 

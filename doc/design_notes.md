@@ -99,7 +99,9 @@ The quantizer's outputs settle 76 to 169 ns after ENA (its bias node charges fro
 
 ### Simulation time
 
-The whole circuit has about 970 PSP transistors. One Newton iteration costs about 6.5 ms, and a quiet, locked clock cycle takes about 190 time points, because the clock, the StrongARM and the quantizer near its trip point all force short steps. With reltol = 1e-4 a 4 us run took over 10 CPU-minutes. The whole-circuit decks set reltol = 1e-3, which halves the time points, and the block benches keep 1e-4. A chaotic early version stopped with "timestep too small" at 1e-3, and the regulating circuit has not. The runs are still above the plan's 5 CPU-minute budget (see the README), so CI on 8 cores takes about 45 minutes.
+The whole circuit has about 970 PSP transistors. One Newton iteration costs about 6.5 ms, and a quiet, locked clock cycle takes about 190 time points, because the clock, the StrongARM and the quantizer near its trip point all force short steps. The whole-circuit decks set reltol = 1e-3 and trapezoidal integration with a 2 ns step limit, which took about a fifth off the Gear runs at tt with the same means and ripple, and the block benches keep Gear and 1e-4. Every simulation shunts each node with 1 TOhm, after two window mismatch samples stopped with "timestep too small" and a scratch rerun of one with the shunt finished. The steps shortened too: the load steps sit at 0.805 and 1.905 us and the run ends at 3.025 us, the steady plateaus at 1.005 and 1.705 us. Even so a whole-circuit run takes 7 to 24 CPU-minutes in the sign-off run of 23 December 2026, against the 5 planned, because the loop still hunts at light load and near 5 mA at ss.
+
+The async block bench first searched the frozen code with twelve operating points, each after a reset that parses the netlist again, and took 241 CPU-seconds for one step at tt. It now reads the unit currents from probe units during the strength read, sets the code from them with one or two operating points, and moves the code, SEL and the load with `alter` on sources that B-sources decode, so the five steps of a corner share one netlist. That is 4.5 CPU-minutes for five steps at tt. At ss, 85 C its operating points fell back to gmin and source stepping and took minutes each, until a nodeset at V_OUT = 1.0 V was added.
 
 ## Limits not met
 
@@ -302,3 +304,23 @@ The runs below are from `signoff run signoff/patrol_rail.toml` on 23 December 20
 - At light load the coarse loop's estimates on consecutive clocks compound, because V_OUT settles over several clocks there. At wake-up at tt (0.5 mA) three estimates took the code from 0.75 to 0.36 units against the 0.47 that the load needs, the loop locked 45 mV low, and V_OUT came back only through the fine loop and a later estimate. That drift is what ripple_light reads at tt (63.9 mV against 40). A clock that holds the code after each estimate from the window alone was drafted in the controller. It moves 24 of the 402 expected values of controller_tb, and it was not finished, so the row stays open.
 - At ss_cold and ss_hot with 5 mA before the step, the gain-halving loop never reached LOCK in the 0.7 us before the step (the code hunted between 10 and 13 units with the same settling cause), so the windows were never armed and the 5 to 20 mA step took V_OUT to about 0 V (droop 1136 mV at ss_cold and 1033 mV at ss_hot). Arming the windows at the first coarse clock instead of the first lock, or the settling clock above, are the next attempts.
 - With trapezoidal integration and reltol = 1e-3, nine of the 31 whole-circuit runs stopped with "timestep too small", each during a burst of window and bleeder activity at light load. They give no figure, so their rows are open. The first build's runs with Gear integration stopped the same way at ff_cold, so the integration method alone is not the cause.
+
+## Range crossings
+
+`make crossings` runs each block's bench once at three points inside the specification's ranges that the sign-off corners do not cover: ff at 1.1 V and 85 C (ff_hot_low), ff devices with wcs passives at 1.32 V and 0 C (ff_wcs), and ss devices with bcs passives at 1.1 V and 85 C (ss_bcs). ss at 1.1 V and 0 C is the sign-off corner ss_cold. The async block and the whole-circuit benches were not run there. The results of the run of 23 December 2026, schematic with the quantizer extracted:
+
+| bench | ff_hot_low | ff_wcs | ss_bcs |
+|---|---|---|---|
+| window_detector latency, ns | 0.98, missed | 0.68 | 1.35, missed |
+| window_detector threshold error, mV | 6.7 | 8.9 | 7.6 |
+| window_detector RISE latency, ns | 1.20 | 0.55 | 1.93 |
+| quantizer centre error, mV | 3.72 | 1.46 | 3.76 |
+| lock_comparator offset, mV | 0.80 | 0.80 | 0.40 |
+| bleeder sink, mA | 36.2 | 24.6 | 23.2 |
+| bleeder delay and full, ns | 1.36 and 1.36 | 0.80 and 0.70 | 2.17 and 2.20 |
+| segments async latency, ns | 0.144 | 0.097 | 0.222 |
+| strength_monitor worst deviation | -6.7% | +9.7% | -6.0% |
+| strength_monitor async total, mA | 22.6 | 24.2 | 22.9 |
+| strength_monitor bleeder total, mA | 22.7 | 24.5 | 23.1 |
+
+The window latency misses at ss_bcs as it does at ss, and it also misses at ff_hot_low (0.98 ns against 0.9), where it meets at both ff sign-off corners, because at 1.1 V the first and second stages run at less overdrive. It stays with the window latency rows in signoff/pending. Every other row that holds at the sign-off corners holds at the crossings. The bleeder bench's 36.2 mA at ff_hot_low is an artefact of that bench, which sets SEL from VIN alone (class 0 at 1.1 V). With the class that the strength monitor selects there (2), its bench gives 22.7 mA, inside the 26 mA ceiling. The pass_units bench gave figures at all three points.
