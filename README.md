@@ -50,7 +50,7 @@ The figures below come from the CI run of 23 December 2026 (`.ci/run` on a clean
 | lock_offset_mismatch | at most 10 mV | 4.83 mV | tt, 30 samples |
 | model_droop, logic_bench, flow_* | | not built | |
 
-The drawn quantizer's own configuration (signoff/quantizer.toml) passes: DRC, LVS, and a centre error within 15 mV at tt, ss_cold and ff_hot on the extracted netlist.
+The drawn quantizer's own configuration (signoff/quantizer.toml) passes: DRC, LVS, and a centre error within 15 mV at tt, ss_cold and ff_hot on the extracted netlist. doc/quantizer_layout.png shows the layout (43568 um2).
 
 The project adds rows of its own from the design reviews:
 
