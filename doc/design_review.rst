@@ -159,7 +159,7 @@ The first whole-circuit build showed latched async segments and the bleeder hand
      - moderate
      - Every whole-circuit run within 5 CPU-minutes and CI within 200 CPU-minutes. Benches that feed no row stay out of CI.
      - Every bench prints its CPU time, and .ci/run prints its total.
-     - open: whole-circuit runs take 7 to 24 CPU-minutes and the macro's sign-off run 342 CPU-minutes, listed pending
+     - open: whole-circuit runs take 7 to 24 CPU-minutes and the CI run 377.9 CPU-minutes, listed pending
    * - 20
      - Wake-up. A strength comparator that settles just inside its budget is read unsettled, and SEL lands one class off.
      - moderate

@@ -72,7 +72,7 @@ The project adds rows of its own from the design reviews:
 | window_threshold_mismatch | at most 15 mV | no figure (one sample stopped), missed | tt, 30 samples |
 | window_rise_latency | at most 2 ns | 1.86 ns | ss_hot |
 
-CPU time: a whole-circuit run takes 7 to 24 CPU-minutes (load_step 7 to 24, steady about 10, wakeup about 3.5) against the 5 CPU-minutes planned, and the async block bench 4 to 8 CPU-minutes a corner. The CI log gives the total for the whole job.
+CPU time: a whole-circuit run takes 7 to 24 CPU-minutes (load_step 7 to 24, steady about 10, wakeup about 3.5) against the 5 CPU-minutes planned, and the async block bench 4 to 8 CPU-minutes a corner. The CI run took 377.9 CPU-minutes and 48.1 minutes of wall time in all (its last lines), against the 200 CPU-minutes planned.
 
 ## Pins
 
