@@ -293,6 +293,8 @@ Drawing it meant these changes to the schematic: the estimated wire caps went, t
 
 - The first drawing ran every track across the whole block. The extraction put about 90 fF on every net, and the extracted quantizer bench at tt lost DT[0] and DT[6] altogether, with the centre comparator 19.8 ns late on a 40 mV step (3.3 ns on the schematic). Tracks now run only between their outermost stubs, each comparator's devices form one group aligned in both rows, and the comparators' inner nets share four tracks, one net a group, which cut the channel from 54 to 28 tracks.
 - That left the centre comparator at 13.5 ns. Removing every extracted cap from a copy of the netlist gave 3.2 ns, and keeping only the caps on the first-stage outputs X gave 10.6 ns, so X sets the delay: about 10 fF of wiring against a first stage that slews on a few uA. Moving the X track next to the PMOS row and the centre group next to the common-centroid group took it from 14.9 to 13.5 ns. The 5 ns budget for an LTTC is not met on the extracted netlist. The centre threshold holds (2.7 mV at tt, extracted), because the delay is the same both ways.
+- The extracted quantizer is slower to wake too. Its outputs are valid 136 ns after ENA at tt and 195 ns at ss_cold in the CI run of 23 December 2026 (quantizer bench), so at ss_cold the 190 ns capture can read DT unsettled. Not mended yet, listed in signoff/pending.
+- At ss_hot the CI run's small_release and 5 to 20 mA runs never reach LOCK, and at ff_cold V_OUT cycles between about 0.8 and 1.18 V at 0.5 mA with the async array and the bleeder (waveforms of those runs). Both are listed with their rows in signoff/pending.
 - The drawn tap wiring adds 9 to 24 fF to each tap, which would hold the taps back on a fast ramp by about 10% of their step. scripts/tap_caps.py reads the extraction, takes the wiring beyond the 2 fF that the design counted off each lower cap, and writes the sizes into cells/quantizer.sp and the drawing script. A second pass moved no cap by more than 0.02 um.
 
 ## Whole circuit after the revised async loop
