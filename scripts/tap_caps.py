@@ -38,7 +38,8 @@ def side_for(value):
 
 def wiring(extracted, taps):
     """Extracted capacitance from each tap to every net that does not follow V_OUT."""
-    moving = {net.lower() for net in taps} | {"vout"}
+    tap_names = {net.lower() for net in taps}
+    moving = tap_names | {"vout"}
     found = Counter()
     for line in Path(extracted).read_text().splitlines():
         fields = line.split()
@@ -47,7 +48,7 @@ def wiring(extracted, taps):
         value = float(re.sub(r"[fF]$", "e-15", fields[3]))
         first, second = fields[1], fields[2]
         for net, other in ((first, second), (second, first)):
-            if net.lower() in {tap.lower() for tap in taps} and other.lower() not in moving:
+            if net.lower() in tap_names and other.lower() not in moving:
                 found[net.lower()] += value
     return found
 
