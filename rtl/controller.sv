@@ -100,6 +100,7 @@ module controller
   logic                 unlock_pending;
   logic [2:0]           same_count;
   logic [3:0]           floor_doublings;
+  logic [1:0]           settle_count;
 
   state_t               state_next;
   logic [CODE_BITS-1:0] code_next;
@@ -114,6 +115,8 @@ module controller
   logic                 unlock_pending_next;
   logic [2:0]           same_count_next;
   logic [3:0]           floor_doublings_next;
+  logic [1:0]           settle_count_next;
+  logic                 settling;
   logic                 estimate_loaded;
   logic [3:1]           holda_next;
   logic [3:1]           clrb_next;
@@ -283,6 +286,8 @@ module controller
     lock_phase_next = lock_phase;
     unlock_pending_next = unlock_pending;
     same_count_next = same_count;
+    settle_count_next = settle_count;
+    settling = 1'b0;
     estimate_loaded = 1'b0;
     sel_next = SEL;
     ena_next = 1'b1;
@@ -295,6 +300,7 @@ module controller
       fine_next = '0;
       armed_next = 1'b0;
       sel_next = '0;
+      settle_count_next = '0;
       disable_count_next = 2'd2;
     end else begin
       case (state)
@@ -303,6 +309,7 @@ module controller
           code_next = '0;
           fine_next = '0;
           sel_next = '0;
+          settle_count_next = '0;
           if (enable) begin
             state_next = WAKE;
             code_next = {START, 10'd0};
@@ -329,20 +336,32 @@ module controller
           // and holds the class until power-down.
           if (ENS) sel_next = strength_select(RANGE, str_q);
 
-          // The windows stay off after wake-up until the loop first locks, because
-          // from 0 V every window fires and async and bleeder take turns.
-          if (out_of_range || segment_on) begin
+          // A segment carries the droop until an estimate counts it, so it is answered
+          // at once, even while the code settles.
+          if (segment_on) begin
             code_next = estimate;
             estimate_loaded = 1'b1;
-            if (segment_on) gain_valid_next = 1'b0;
+            gain_valid_next = 1'b0;
+            settle_count_next = '0;
+          end else if (settle_count != '0) begin
+            settling = 1'b1;
+            settle_count_next = settle_count - 2'd1;
+          end else if (out_of_range) begin
+            code_next = estimate;
+            estimate_loaded = 1'b1;
+            settle_count_next = 2'(SETTLE_CLOCKS);
           end else begin
+            // Arm the windows at the first clock that reads V_OUT inside the quantizer's
+            // range. They stay off before it, because from 0 V every window fires and
+            // async and bleeder take turns.
+            armed_next = 1'b1;
+
             code_next = code_stepped;
             gain_exponent_next = gain_step_exponent;
             gain_valid_next = 1'b1;
             last_up_next = UP;
             if (gain_step_exponent == 4'(GAIN_MIN_EXPONENT)) begin
               state_next = LOCK;
-              armed_next = 1'b1;
               fine_next = {1'b0, code_stepped[FRACTION_BITS-1:4]};
               lock_phase_next = 1'b0;
               unlock_pending_next = 1'b0;
@@ -357,6 +376,7 @@ module controller
             code_next = estimate;
             estimate_loaded = 1'b1;
             gain_valid_next = 1'b0;
+            settle_count_next = segment_on ? '0 : 2'(SETTLE_CLOCKS);
           end else begin
             unlock_pending_next = unlock_level;
             lock_phase_next = !lock_phase;
@@ -380,9 +400,13 @@ module controller
     end
   end
 
-  // double the floor on consecutive floored estimates
-  assign floor_doublings_next = (estimate_loaded && floor_start)
-      ? floor_doublings + 4'(floor_doublings != 4'(FLOOR_DOUBLINGS)) : '0;
+  // Double the floor on consecutive floored estimates. A settling clock between two
+  // of them keeps the count.
+  always_comb begin
+    if (estimate_loaded && floor_start) floor_doublings_next = floor_doublings + 4'(floor_doublings != 4'(FLOOR_DOUBLINGS));
+    else if (settling) floor_doublings_next = floor_doublings;
+    else floor_doublings_next = '0;
+  end
 
   // Hold off each async segment that an estimate counted and clear each bleeder segment
   // that it subtracted, until a capture after that edge shows the segment's own window
@@ -430,6 +454,7 @@ module controller
       unlock_pending <= 1'b0;
       same_count <= '0;
       floor_doublings <= '0;
+      settle_count <= '0;
       COARSE_ON <= '0;
       FINE_ON <= '0;
       HOLDA <= '1;
@@ -453,6 +478,7 @@ module controller
       unlock_pending <= unlock_pending_next;
       same_count <= same_count_next;
       floor_doublings <= floor_doublings_next;
+      settle_count <= settle_count_next;
       COARSE_ON <= thermometer(coarse_units_next);
       FINE_ON <= thermometer(fine_units_next);
       HOLDA <= holda_next;

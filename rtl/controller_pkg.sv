@@ -15,6 +15,12 @@ package controller_pkg;
   // capture 190 ns after the first edge.
   localparam int WAKE_CLOCKS = 11;
 
+  // Clocks that the coarse loop holds its code after an estimate from the quantizer
+  // alone. At light load V_OUT settles over several clocks against 50 pF, and the
+  // extracted quantizer answers 12 ns (tt) to 23 ns (ss_cold) late, so a read on the
+  // next clock still sees the old droop and a second estimate compounds the first.
+  localparam int SETTLE_CLOCKS = 2;
+
   // Least total that a droop estimate starts from, 1/8 coarse unit in U6.10. A code of 0
   // times any ratio stays 0. The floor doubles on each consecutive clock whose droop
   // estimate starts from it, up to 32 units. It starts below the 0.5 mA code of the

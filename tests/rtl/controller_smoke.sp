@@ -115,11 +115,15 @@ meas tran coarse_estimate find coarse_units at=335n
 meas tran fine_estimate find fine_units at=335n
 meas tran fine_unit37 find v(fine_on37) at=335n
 meas tran fine_unit38 find v(fine_on38) at=335n
-meas tran coarse_gain find coarse_units at=355n
-meas tran fine_gain find fine_units at=355n
-meas tran locked_halving find v(locked) at=495n
-meas tran locked_lock find v(locked) at=515n
-meas tran enw_locked find v(enw) at=535n
+meas tran coarse_settle find coarse_units at=375n
+meas tran fine_settle find fine_units at=375n
+meas tran enw_settle find v(enw) at=375n
+meas tran coarse_gain find coarse_units at=395n
+meas tran fine_gain find fine_units at=395n
+meas tran enw_armed find v(enw) at=395n
+meas tran locked_halving find v(locked) at=515n
+meas tran locked_lock find v(locked) at=535n
+meas tran enw_locked find v(enw) at=555n
 
 * compare with the expected codes
 let failures = 0
@@ -156,7 +160,10 @@ end
 if abs(coarse_estimate - 23) > 0.1 | abs(fine_estimate - 38) > 0.1
   let failures = failures + 1
 end
-if abs(coarse_gain - 25) > 0.1 | abs(fine_gain - 38) > 0.1
+if abs(coarse_settle - 23) > 0.1 | abs(fine_settle - 38) > 0.1 | abs(enw_settle) > 0.1
+  let failures = failures + 1
+end
+if abs(coarse_gain - 21) > 0.1 | abs(fine_gain - 38) > 0.1 | abs(enw_armed - vdd) > 0.1
   let failures = failures + 1
 end
 if abs(locked_halving) > 0.1 | abs(locked_lock - vdd) > 0.1

@@ -122,21 +122,19 @@ module controller_tb;
     check({name, " CLRB"}, int'(CLRB), int'(bleed_clear));
   endtask
 
-  // Halve the gain with alternating decisions until LOCK. This must follow
-  // power_up, because every clock before the lock entry must hold the windows off.
+  // Halve the gain with alternating decisions until LOCK. Every clock reads V_OUT
+  // in range, so the windows are armed from the first one.
   task automatic halve_to_lock(input string name, input int expected);
     int clocks = 0;
-    int early = 0;
+    int disarmed = 0;
     UP = 1'b1;
     do begin
       tick();
       clocks++;
-      if (!LOCKED) begin
-        if (ENW !== 1'b0 || HOLDA !== 3'b111 || CLRB !== 3'b111) early++;
-        UP = !UP;
-      end
+      if (ENW !== 1'b1 || HOLDA !== 3'b000 || CLRB !== 3'b000) disarmed++;
+      if (!LOCKED) UP = !UP;
     end while (!LOCKED && clocks < 10);
-    check({name, " clocks with the windows on before LOCK"}, early, 0);
+    check({name, " clocks with the windows off in gain halving"}, disarmed, 0);
     check({name, " LOCKED"}, int'(LOCKED), 1);
     check_code({name, " lock code"}, expected);
     check_armed({name, " lock entry"}, 3'b000, 3'b000);
@@ -179,6 +177,16 @@ module controller_tb;
     DT = DT_IN_RANGE;
   endtask
 
+  // Check the code held over the settling clocks after an estimate from the window
+  // alone, whatever DT and UP show.
+  task automatic settle(input string name, input int expected);
+    for (int clock = 1; clock <= controller_pkg::SETTLE_CLOCKS; clock++) begin
+      UP = !UP;
+      tick();
+      check_code($sformatf("%s, settling clock %0d", name, clock), expected);
+    end
+  endtask
+
   initial begin
     $display("controller_tb: reset");
     #15 RST_N = 1'b1;
@@ -194,38 +202,43 @@ module controller_tb;
 
     // The floor doubles while each droop estimate starts from it, 128 x 176/128 = 176,
     // then 256 to 32768 times 176/128, and the code then grows by the ratio alone,
-    // 45056 x 176/128 = 61952, until it saturates.
+    // 45056 x 176/128 = 61952, until it saturates. Every estimate comes from the window
+    // alone, so settling clocks separate them, and they keep the doubling count.
     $display("floor doubling from an empty code at RANGE 3");
     power_up(6'd0, 2'd3);
     DT = DT_DROOP_120;
-    tick(); check_code("floor of 1/8 unit", 11);
-    tick(); check_code("floor of 1/4 unit", 22);
-    tick(); check_code("floor of 1/2 unit", 44);
-    tick(); check_code("floor of 1 unit", 88);
-    tick(); check_code("floor of 2 units", 176);
-    tick(); check_code("floor of 4 units", 352);
-    tick(); check_code("floor of 8 units", 704);
-    tick(); check_code("floor of 16 units", 1408);
-    tick(); check_code("floor of 32 units", 2816);
-    tick(); check_code("code above the floor", 3872);
+    tick(); check_code("floor of 1/8 unit", 11); settle("floor of 1/8 unit", 11);
+    tick(); check_code("floor of 1/4 unit", 22); settle("floor of 1/4 unit", 22);
+    tick(); check_code("floor of 1/2 unit", 44); settle("floor of 1/2 unit", 44);
+    tick(); check_code("floor of 1 unit", 88); settle("floor of 1 unit", 88);
+    tick(); check_code("floor of 2 units", 176); settle("floor of 2 units", 176);
+    tick(); check_code("floor of 4 units", 352); settle("floor of 4 units", 352);
+    tick(); check_code("floor of 8 units", 704); settle("floor of 8 units", 704);
+    tick(); check_code("floor of 16 units", 1408); settle("floor of 16 units", 1408);
+    tick(); check_code("floor of 32 units", 2816); settle("floor of 32 units", 2816);
+    tick(); check_code("code above the floor", 3872); settle("code above the floor", 3872);
     tick(); check_code("saturation", 4095);
     check_held("floor doubling");
     power_down();
 
-    // After six floored clocks (176 to 5632) an in-range clock steps the code down by 1/4
-    // unit to 5376, and the next droop starts from the code, 5376 x 176/128 = 7392,
-    // since the floor is back at 1/8 unit.
+    // After six floored estimates (176 to 5632) an in-range clock steps the code down by
+    // 1/4 unit to 5376, and the next droop starts from the code, 5376 x 176/128 = 7392,
+    // since the floor is back at 1/8 unit. A floor still doubled would be 8 units and
+    // give 11264.
     $display("floor back at 1/8 unit after a clock without one");
     power_up(6'd0, 2'd3);
     DT = DT_DROOP_120;
-    tick(); check_code("floor of 1/8 unit", 11);
-    tick(); check_code("floor of 1/4 unit", 22);
-    tick(); check_code("floor of 1/2 unit", 44);
-    tick(); check_code("floor of 1 unit", 88);
-    tick(); check_code("floor of 2 units", 176);
+    tick(); check_code("floor of 1/8 unit", 11); settle("floor of 1/8 unit", 11);
+    tick(); check_code("floor of 1/4 unit", 22); settle("floor of 1/4 unit", 22);
+    tick(); check_code("floor of 1/2 unit", 44); settle("floor of 1/2 unit", 44);
+    tick(); check_code("floor of 1 unit", 88); settle("floor of 1 unit", 88);
+    tick(); check_code("floor of 2 units", 176); settle("floor of 2 units", 176);
     tick(); check_code("floor of 4 units", 352);
-    DT = DT_IN_RANGE; UP = 1'b0;
+    DT = DT_IN_RANGE;
+    settle("floor of 4 units", 352);
+    UP = 1'b0;
     tick(); check_code("gain step of 1/4", 336);
+    check_armed("first clock in range", 3'b000, 3'b000);
     DT = DT_DROOP_120;
     tick(); check_code("droop from the code", 462);
     power_down();
@@ -269,7 +282,8 @@ module controller_tb;
     // 10576 x 159/128 = 13137 code LSBs
     check_code("estimate at droop 60 mV", 821);
     check_armed("kept on the exit", 3'b000, 3'b000);
-    // (13137 + 8960) x 189/128 = 32627, segments 1 and 2 left out
+    // (13137 + 8960) x 189/128 = 32627, segments 1 and 2 left out. The exit came from the
+    // window alone, and a segment on the settling clock after it is answered at once.
     segment_estimate("all async with segment 3 at droop 120 mV", DT_DROOP_120, 3'b111, 3'b000, 3'b100, 2039);
     // (32627 + 2048 + 4352) x 189/128 = 57625, and HOLDA[3] falls since DROOP[3] was low
     segment_estimate("async 1 and 2 at droop 120 mV", DT_DROOP_120, 3'b011, 3'b000, 3'b011, 3601);
@@ -307,7 +321,7 @@ module controller_tb;
     $display("gain halving from 20 at RANGE 1");
     power_up(6'd20, 2'd1);
     UP = 1'b1; tick(); check_code("first step of 1", 1344);
-    check_held("first step");
+    check_armed("armed at the first step", 3'b000, 3'b000);
     UP = 1'b1; tick(); check_code("same direction keeps 1", 1408);
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1376);
     UP = 1'b1; tick(); check_code("reversal to 1/4", 1392);
@@ -315,7 +329,7 @@ module controller_tb;
     UP = 1'b1; tick(); check_code("reversal to 1/16", 1388);
     UP = 1'b0; tick(); check_code("reversal to 1/32", 1386);
     check("not locked at 1/32", int'(LOCKED), 0);
-    check_held("at 1/32");
+    check_armed("at 1/32", 3'b000, 3'b000);
     UP = 1'b1; tick(); check_code("reversal to 1/64", 1387);
     check("locked at 1/64", int'(LOCKED), 1);
     check_armed("lock entry", 3'b000, 3'b000);
@@ -332,10 +346,12 @@ module controller_tb;
     power_up(6'd63, 2'd0);
     UP = 1'b0; tick(); check_code("gain clamped at 4", 3776);
     DT = DT_RISE_120; tick(); check_code("estimate at rise 120 mV", 944);
-    DT = DT_IN_RANGE; tick(); check_code("gain 4 kept", 688);
+    DT = DT_IN_RANGE; settle("estimate at rise 120 mV", 944);
+    UP = 1'b0; tick(); check_code("gain 4 kept", 688);
     DT = DT_RISE_120; tick(); check_code("second estimate at rise 120 mV", 172);
-    DT = DT_IN_RANGE; tick(); check_code("step saturated at 0", 0);
-    check_held("step saturated at 0");
+    DT = DT_IN_RANGE; settle("second estimate at rise 120 mV", 172);
+    UP = 1'b0; tick(); check_code("step saturated at 0", 0);
+    check_armed("step saturated at 0", 3'b000, 3'b000);
     power_down();
     power_up(6'd1, 2'd3);
     UP = 1'b1; tick(); check_code("gain of 1/32 at code 1", 66);
@@ -351,12 +367,48 @@ module controller_tb;
     UP = 1'b1; tick(); check_code("first step of 1", 1344);
     UP = 1'b0; tick(); check_code("reversal to 1/2", 1312);
     DT = DT_DROOP_30; tick(); check_code("estimate on exit", 1547);
-    DT = DT_IN_RANGE; UP = 1'b0; tick(); check_code("gain 1/2 kept", 1515);
+    DT = DT_IN_RANGE; settle("estimate on exit", 1547);
+    UP = 1'b0; tick(); check_code("gain 1/2 kept", 1515);
     // 24252 + 2432 = 26684
     ASYNC = 3'b001; tick(); check_code("estimate with async 1", 1667);
-    check_held("estimate with async 1");
+    check_armed("estimate with async 1", 3'b001, 3'b000);
     // 26684 + 2048 = 28732
     ASYNC = '0; UP = 1'b1; tick(); check_code("fresh gain of 2", 1795);
+    power_down();
+
+    // From 20 units at RANGE 1, 20480 x 151/128 = 24160 and 24160 x 151/128 = 28501.
+    // The first in-range read sizes a fresh gain, 28501 x 23/256 = 2560, so 2 units.
+    $display("settling clocks and arming at wake-up");
+    power_up(6'd20, 2'd1);
+    DT = DT_DROOP_30;
+    tick(); check_code("first estimate at droop 30 mV", 1510);
+    check_held("first estimate");
+    settle("first estimate", 1510);
+    check_held("settling out of range");
+    tick(); check_code("second estimate after settling", 1781);
+    check_held("second estimate");
+    DT = DT_IN_RANGE;
+    settle("second estimate", 1781);
+    check_held("settling in range");
+    UP = 1'b1; tick(); check_code("fresh gain of 2 at the first read in range", 1909);
+    check_armed("first read in range", 3'b000, 3'b000);
+    check("not locked at the arming edge", int'(LOCKED), 0);
+    DT = DT_DROOP_60; tick(); check_armed("kept armed out of range", 3'b000, 3'b000);
+    power_down();
+    check_held("after power-down");
+
+    // Once armed, a window estimate from 1344 gives 21504 x 151/128 = 25368, and async 1 on
+    // the next clock gives (25368 + 2432) x 151/128 = 32795 at once. No settling clock
+    // follows a segment, and the renewed gain is 32795 x 23/256 = 2946, so 2 units.
+    $display("segment answered at once while the code settles");
+    power_up(6'd20, 2'd1);
+    UP = 1'b1; tick(); check_code("first step of 1", 1344);
+    DT = DT_DROOP_30; tick(); check_code("window estimate", 1585);
+    ASYNC = 3'b001; tick(); check_code("async 1 on the settling clock", 2049);
+    check_armed("async 1 on the settling clock", 3'b001, 3'b000);
+    ASYNC = '0; DT = DT_IN_RANGE; UP = 1'b0;
+    tick(); check_code("gain step right after the segment", 1921);
+    check_armed("released", 3'b000, 3'b000);
     power_down();
 
     // fine shift register
@@ -397,6 +449,9 @@ module controller_tb;
     // 1040 is above the floor, 1040 x 152/128 = 1235
     check_code("estimate at droop 60 mV from the code", 77);
     check_armed("DT[1] exit", 3'b000, 3'b000);
+    // the exit came from the window alone, so the code settles, then 1235 x 152/128 = 1466
+    settle("DT[1] exit", 77);
+    tick(); check_code("second estimate at droop 60 mV", 91);
     power_down();
 
     $display("lock: unlock on DT[5] high for two clocks");
@@ -405,6 +460,9 @@ module controller_tb;
     DT = DT_RISE_60; tick(); check("unlocked on the second clock", int'(LOCKED), 0);
     check_code("estimate at rise 60 mV", 52);
     check_armed("DT[5] exit", 3'b000, 3'b000);
+    DT = DT_IN_RANGE;
+    settle("DT[5] exit", 52);
+    check_armed("DT[5] exit settled", 3'b000, 3'b000);
     power_down();
 
     $display("lock: unlock on a segment");
@@ -469,6 +527,8 @@ module controller_tb;
     check("ENS low at the first loop edge", int'(ENS), 0);
     check("SEL from the capture at 190 ns", int'(SEL), 2);
     DT = DT_IN_RANGE;
+    settle("estimate at the first loop edge", 906);
+    check_held("settled in range");
     // 14496 + 688 = 15184
     halve_to_lock("wake-up", 949);
     check("SEL held after a later strength change", int'(SEL), 2);
