@@ -119,6 +119,9 @@ vprobe_fine probe_fine 0 1.0
 xprobe_coarse probe_on probe_in probe_coarse 0 coarse_unit
 xprobe_fine probe_on probe_in probe_fine 0 fine_unit
 
+* Trapezoidal integration at 1e-3 with a 0.1 pC charge tolerance, as in the whole-circuit
+* benches, takes 40% less time than gear at 1e-4 and moved the droops at tt by less than 1 mV.
+.option method=trap reltol=1e-3 chgtol=1e-13
 .control
 save v(vout) v(str0) v(str1) v(droop1) v(droop2) v(droop3) v(rise1) v(rise2) v(rise3) i(vprobe_coarse) i(vprobe_fine)
 

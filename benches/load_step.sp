@@ -23,9 +23,12 @@ iload load 0 pwl(0 {i_low - 0.5m} {0.805u + phase} {i_low - 0.5m} {0.825u + phas
 
 * Speed the run up: a looser reltol halves the time points and trapezoidal integration
 * with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
-* The block benches keep gear and 1e-4. The 1 TOhm shunt on every node stops the 'timestep
-* too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
-.option reltol=1e-3 rshunt=1e12 method=trap
+* The block benches keep gear and 1e-4. A 10 GOhm shunt on every node stops the 'timestep
+* too small' that floating stack nodes caused at 1e-3. At ff_hot 1 TOhm was not enough when
+* the windows armed with V_OUT 120 mV low. The shunts draw less than 1 uA in all.
+* The 0.1 pC charge tolerance keeps the step control off the femtocoulomb gate charges. It
+* saves a quarter of the time and moved async_block's droops at tt by less than 0.5 mV.
+.option reltol=1e-3 rshunt=1e10 method=trap chgtol=1e-13
 .tran 1n 3.025u 0 2n
 .control
 set wr_singlescale

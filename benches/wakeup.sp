@@ -14,7 +14,9 @@ rload load 0 200
 * with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
 * The block benches keep gear and 1e-4. The 1 TOhm shunt on every node stops the 'timestep
 * too small' that floating stack nodes caused at 1e-3 (about 2.5 nA in all).
-.option reltol=1e-3 rshunt=1e12 method=trap
+* The 0.1 pC charge tolerance keeps the step control off the femtocoulomb gate charges. It
+* saves a quarter of the time and moved async_block's droops at tt by less than 0.5 mV.
+.option reltol=1e-3 rshunt=1e12 method=trap chgtol=1e-13
 .tran 1n 1.45u 0 2n
 .control
 set wr_singlescale

@@ -99,7 +99,11 @@ The quantizer's outputs settle 76 to 169 ns after ENA (its bias node charges fro
 
 ### Simulation time
 
-The whole circuit has about 970 PSP transistors. One Newton iteration costs about 6.5 ms, and a quiet, locked clock cycle takes about 190 time points, because the clock, the StrongARM and the quantizer near its trip point all force short steps. The whole-circuit decks set reltol = 1e-3 and trapezoidal integration with a 2 ns step limit, which took about a fifth off the Gear runs at tt with the same means and ripple, and the block benches keep Gear and 1e-4. Every simulation shunts each node with 1 TOhm, after two window mismatch samples stopped with "timestep too small" and a scratch rerun of one with the shunt finished. The steps shortened too: the load steps sit at 0.805 and 1.905 us and the run ends at 3.025 us, the steady plateaus at 1.005 and 1.705 us. Even so a whole-circuit run takes 7 to 24 CPU-minutes in the sign-off run of 23 December 2026, against the 5 planned, because the loop still hunts at light load and near 5 mA at ss.
+The whole circuit has about 1160 PSP transistors, and evaluating them takes about 80% of a run. A quiet, locked clock cycle takes about 45 to 70 time points, because each clock edge and each code change restarts the step control from about 1 ps, and a time point takes four to five Newton iterations. The whole-circuit decks set reltol = 1e-3 and trapezoidal integration with a 2 ns step limit, which took about a fifth off the Gear runs at tt with the same means and ripple, and the block benches keep Gear and 1e-4. The steps shortened too: the load steps sit at 0.805 and 1.905 us and the run ends at 3.025 us, the steady plateaus at 1.005 and 1.705 us. Even so a whole-circuit run took 7 to 24 CPU-minutes in the sign-off run of 23 December 2026, against the 5 planned.
+
+Scratch runs of the 0.5 to 20 mA step at tt, cut at 1.3 us, then compared the simulator's tolerances (one scratch run each, not kept). vntol, abstol, trtol, clock edges of 300 ps and a 1 ns step limit changed the time by less than 5%. Removing the 2 ns step limit made the run 50% slower, and Gear at 1e-3 stopped with "timestep too small" at 528 ns. A charge tolerance of 0.1 pC (chgtol = 1e-13, ten times the default) took 25% off, because the step control no longer chases femtocoulomb gate charges, and 1 pC gave little more. Because the loop's decisions make two runs with different tolerances diverge, the accuracy was taken from the async block bench at tt, where the code is frozen: Gear at 1e-4, with and without the charge tolerance, and trapezoidal at 1e-3, with and without it, gave droops of 176.1 to 176.6, 138.2 to 139.9 and 68.5 to 69.1 mV and overshoots within 0.1 mV of each other. The whole-circuit decks and the async block bench now use trapezoidal integration, reltol = 1e-3 and the 0.1 pC charge tolerance, which took the async block bench from 356 to 237 CPU-s at tt. The other block benches keep the default, because the window latency at tt moved from 0.925 to 0.892 ns and the lock comparator's offset from 0.80 to 0.42 mV with it.
+
+Every simulation shunts each node with 1 TOhm, after two window mismatch samples stopped with "timestep too small" and a scratch rerun of one with the shunt finished. At ff_hot on 0.5 to 2 mA the whole circuit still stopped that way at 452 ns, where the windows armed with V_OUT 120 mV low and async segment 1 fired, with 1313 Newton iterations at the last time point and the same stop with itl4 = 100. With a 10 GOhm or a 1 GOhm shunt the scratch run went past that point, and a whole run with 10 GOhm and the new tolerances finished in 528 CPU-s. The steady and load step decks now shunt with 10 GOhm, which draws less than 1 uA from the supply in all. The wake-up deck keeps 1 TOhm for its power-down current.
 
 The async block bench first searched the frozen code with twelve operating points, each after a reset that parses the netlist again, and took 241 CPU-seconds for one step at tt. It now reads the unit currents from probe units during the strength read, sets the code from them with one or two operating points, and moves the code, SEL and the load with `alter` on sources that B-sources decode, so the five steps of a corner share one netlist. That is 4.5 CPU-minutes for five steps at tt. At ss, 85 C its operating points fell back to gmin and source stepping and took minutes each, until a nodeset at V_OUT = 1.0 V was added.
 
