@@ -115,6 +115,8 @@ meas tran coarse_estimate find coarse_units at=335n
 meas tran fine_estimate find fine_units at=335n
 meas tran fine_unit37 find v(fine_on37) at=335n
 meas tran fine_unit38 find v(fine_on38) at=335n
+* The estimate at 325 ns holds for two settling clocks, so the first gain step comes at
+* 385 ns with UP low, 2 units down, and LOCK seven reversals later at 525 ns.
 meas tran coarse_settle find coarse_units at=375n
 meas tran fine_settle find fine_units at=375n
 meas tran enw_settle find v(enw) at=375n

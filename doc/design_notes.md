@@ -265,9 +265,10 @@ The controller takes STR[1:0] and drives HOLDA[3:1], SEL[2:0] and ENS. Every tab
 | capture | DT, DROOP, RISE, ASYNC, BLEED and STR are captured in one falling-edge bank |
 | wake-up | ENA and ENS rise at the edge that loads START. At the eleventh edge the coarse loop starts, SEL = RANGE + STR0 + STR1 is loaded from the capture 190 ns after the first edge, and ENS falls |
 | SEL | held from the eleventh edge until power-down, and 0 otherwise |
-| ENW | rises at the first lock and stays high until power-down. There is no chatter lockout |
+| ENW | rises at the first coarse-loop clock that reads V_OUT inside the IN range (DT[2] high and DT[4] low) and is not a settling clock, and stays high until power-down. There is no chatter lockout |
 | estimate | C_tot = code (+ fine in LOCK) + counted async weights - captured bleeder weights, times the ratio. With segment 3 captured on, segments 1 and 2 are not counted |
-| floor | a droop estimate whose C_tot is below the floor starts from it. The floor is 2 coarse units and doubles, up to 32, on each consecutive clock that starts from it, and returns to 2 after any other clock |
+| floor | a droop estimate whose C_tot is below the floor starts from it. The floor is 1/8 coarse unit and doubles, up to 32 units, on each consecutive estimate that starts from it. Settling clocks between two such estimates keep the count, and any other clock returns it to 1/8 |
+| settling | an estimate that the window alone caused (out of range with no segment on, in COARSE or on a LOCK exit) is followed by two settling clocks, which hold the code and ignore DT and UP. A segment on during them is answered at once and ends them |
 | HOLDA, CLRB | rise at an estimate edge for each counted async segment and each subtracted bleeder segment, and fall at the first rising edge after a capture that shows their own DROOP[k] or RISE[k] low. All are high while ENW is low |
 
 The floor rule reads "below the floor" where the plan says "below two coarse units", because the plan also requires that an estimate never leaves less than the floor on a droop, which only matters once the floor has doubled. Every droop ratio is above 1, so a floored estimate always ends above the floor.
@@ -276,7 +277,7 @@ The segment weights are generated from the cells, as described under Async array
 
 The d_cosim wrapper has 33 input and 141 output bits. Two input vectors of 17 bits or more would need 34, so the inputs are split 16 and 17. Verilator lists the 16-bit vector first because it is of a smaller width class, so that vector takes the first 16 nodes of the instance (CLK to RISE2). The outputs are four vectors of 28 bits and one of 29. `make controller` checks the order.
 
-controller_tb (394 checks) and reset_tb (55 checks) pass in Icarus, and controller_smoke passes in ngspice. Six planted slips were each caught by controller_tb in a scratch copy: counting segments 1 and 2 with segment 3, a floor that never doubles, HOLDA without its hold term, SEL from the live STR pins, a capture flop that holds STR, and ENS held low at wake-up.
+controller_tb (495 checks) and reset_tb (55 checks) pass in Icarus, and controller_smoke passes in ngspice. Six planted slips were each caught by controller_tb in a scratch copy: counting segments 1 and 2 with segment 3, a floor that never doubles, HOLDA without its hold term, SEL from the live STR pins, a capture flop that holds STR, and ENS held low at wake-up. Four more were caught after the settling clock was added: a window estimate with no settling clock (89 failures), windows armed only at LOCK (37), settling clocks that delay a segment's estimate (18), and a settling clock that resets the floor (45).
 
 ### Design failures
 
@@ -307,9 +308,35 @@ The runs below are from `signoff run signoff/patrol_rail.toml` on 23 December 20
 
 - At tt the loop now holds the 0.5 to 20 mA step: 169.7 mV droop, 161.5 mV overshoot and 549 ns recovery, against 217 mV, 194 mV and 309 ns in the first build.
 - The first whole-circuit run with the revised loop still cycled at 0.5 mA, and steady at tt read 1644 uA of quiescent current. The waveform showed the droop floor at work: every small droop estimate with the 0.5 mA code of about half a unit started from the floor of 2 units, threw V_OUT into the upper windows and latched the bleeder. The floor now starts at 1/8 unit, and steady at tt reads 260.6 uA.
-- At light load the coarse loop's estimates on consecutive clocks compound, because V_OUT settles over several clocks there. At wake-up at tt (0.5 mA) three estimates took the code from 0.75 to 0.36 units against the 0.47 that the load needs, the loop locked 45 mV low, and V_OUT came back only through the fine loop and a later estimate. That drift is what ripple_light reads at tt (63.9 mV against 40). A clock that holds the code after each estimate from the window alone was drafted in the controller. It moves 24 of the 402 expected values of controller_tb, and it was not finished, so the row stays open.
-- At ss_cold and ss_hot with 5 mA before the step, the gain-halving loop never reached LOCK in the 0.7 us before the step (the code hunted between 10 and 13 units with the same settling cause), so the windows were never armed and the 5 to 20 mA step took V_OUT to about 0 V (droop 1136 mV at ss_cold and 1033 mV at ss_hot). Arming the windows at the first coarse clock instead of the first lock, or the settling clock above, are the next attempts.
+- At light load the coarse loop's estimates on consecutive clocks compound, because V_OUT settles over several clocks there. At wake-up at tt (0.5 mA) three estimates took the code from 0.75 to 0.36 units against the 0.47 that the load needs, the loop locked 45 mV low, and V_OUT came back only through the fine loop and a later estimate. That drift is what ripple_light reads at tt (63.9 mV against 40). The settling clocks below mend it.
+- At ss_cold and ss_hot with 5 mA before the step, the gain-halving loop never reached LOCK in the 0.7 us before the step (the code hunted between 10 and 13 units with the same settling cause), so the windows were never armed and the 5 to 20 mA step took V_OUT to about 0 V (droop 1136 mV at ss_cold and 1033 mV at ss_hot). The settling clocks and the earlier arming below mend it.
 - With trapezoidal integration and reltol = 1e-3, nine of the 31 whole-circuit runs stopped with "timestep too small", each during a burst of window and bleeder activity at light load. They give no figure, so their rows are open. The first build's runs with Gear integration stopped the same way at ff_cold, so the integration method alone is not the cause.
+
+### Settling clocks and early arming
+
+The coarse loop used to read the quantizer on the clock after each estimate. At light load V_OUT is still moving toward the new code then, and the extracted quantizer reports a crossing 12 ns (tt) to 23 ns (ss_cold) late, so the read still showed the old droop and the next estimate multiplied the code again. At 5 mA and ss_cold the same compounding took the code from 5 to 11 and then 24 units, and gain halving spent the rest of the 0.7 us coming back. The windows armed only at the first lock, so they were still off when the step came.
+
+The controller now holds the code for two settling clocks after every estimate that the window alone caused, in COARSE and on a LOCK exit, and reads neither DT nor UP during them. A segment that is on during a settling clock is estimated at once, because it carries the droop until an estimate counts it. The windows arm at the first clock that reads V_OUT inside the IN range, instead of at the first lock. After wake-up V_OUT stays outside the range until the estimates from START have acted, so the windows are still off while it comes up.
+
+One settling clock is not enough. A scratch copy of the controller with one clock, run before the change of tolerances in the whole-circuit decks, read a 30 mV droop at ss_cold and 5 mA 30 ns after the first estimate, although V_OUT had reached 0.99 V 20 ns before, and its second estimate took the code from 11 to 14.3 units and V_OUT to +18 mV. At tt and 0.5 mA V_OUT needs about 40 ns to settle within 2 mV after an estimate (1.072 to 1.032 V after the second estimate of wake-up), so one clock also read it there 20 mV short of its final value, and the loop locked 12 mV low. With two clocks the read comes 50 ns after the estimate edge. At tt the wake-up estimates then go from 1 to 0.75, 0.56 and 0.50 units, and the loop locks at 0.48 units against the 0.47 that the load needs.
+
+The runs below are `signoff sim` on the schematic with the extracted quantizer, with the present tolerances of the whole-circuit decks (10 GOhm shunt, 0.1 pC charge tolerance). The previous controller was run again with the same decks from a scratch copy of main.
+
+| run folder | corner and load | figure | previous controller | settling clocks |
+|---|---|---|---|---|
+| build/ctl/steady_tt | tt, steady | ripple_light_mv | 63.9 | 14.19 |
+| build/ctl/ls_ssc | ss_cold, 5 to 20 mA | droop_mv | 896.4 | 195.05 |
+| build/ctl/ls_ssh | ss_hot, 14 to 20 mA | return_error_mv (small_release) | no figure (21.5 in the sign-off run) | 4.63 |
+| build/ctl/ls_tt | tt, 0.5 to 20 mA | droop_mv of the step | 178.6 | 182.9 |
+| build/ctl/ls_tt | tt, 0.5 to 20 mA | recovery_ns of the step | no figure | 120.9 |
+
+At ss_cold the loop now locks 80 ns before the step, with the windows armed since 405 ns, and recovers in 240.8 ns. The steady run at tt takes 491 CPU-s, the runs at ss_cold and ss_hot 487 and 435 CPU-s.
+
+Three cases stay open:
+
+- Three runs stopped with "timestep too small". The previous controller's runs at tt (0.5 to 20 mA) and ss_hot stopped on the 20 mA plateau at 1.596 and 1.776 us, and this controller's run at tt at 1.934 us, 9 ns after the load had returned to 0.5 mA, with the bleeder and the async array both on. The figures in the table are the project's measures applied to the first step's plateau of the partial waveforms, and the return has no figure.
+- small_release is met in this run, but not by a margin that its mechanism explains. At 20 mA and ss_hot one fine unit moves V_OUT by about 0.03 mV, so four equal moves in LOCK take the loop back to gain halving, and at the release it was halving at 1/32 unit. V_OUT at +34 mV is below RISE[1] and close to the DT[4] threshold, so the code crawled 1/32 unit a clock until DT[4] fired 220 ns after the release and an estimate brought it back. In the run before the tolerance change V_OUT held near +32 mV, DT[4] never fired and the row read 29.1 mV. A gain sized afresh after four equal steps in gain halving (scratch copy, before the tolerance change) kept the loop cycling at 14 and 20 mA until that run stopped with "timestep too small" at 1.44 us. After eight steps it gave 1.93 mV, but a recovery of 740.6 ns, so neither was kept.
+- steady at ff_cold (build/ctl/steady_ffc) now runs to the end, where the sign-off run stopped with "timestep too small". ripple_light reads 59.5 mV there against 40. From START = 1 the loop needs several estimates at ff_cold, each followed by its two settling clocks, and locks 25 clocks after enable, so V_OUT is still 41 mV high when the window opens at 505 ns. The locked cycle alone is 31.4 mV (0.982 to 1.013 V over eight clocks).
 
 ## Range crossings
 
