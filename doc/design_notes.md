@@ -91,7 +91,7 @@ The bleeder misses at ss near the bottom of RANGE 2. From 1.1 to 1.2 V at ss, 85
 
 The first whole-circuit run at tt (steady, 0.5 mA) never locked. Segment 1 of the async array was 4.5 coarse units (about 5 mA) and segment 1 of the bleeder 1.4 mA, both several times the 0.5 mA load. Every window event threw V_OUT into the opposite window, the cross-clears handed over to the other side, and each clock's estimate counted whichever latch happened to be set. Because a bleeder weight of 1.2 coarse units exceeded the whole code of about one unit, an estimate after RISE[1] set the code to 0, and the next one after DROOP[1] set it back to one unit. V_OUT cycled over about 120 mV with a period of two clocks.
 
-The fix has two parts. Segment 1 of each side is now below the lightest load (0.5 coarse units async, 0.38 mA bleeder at tt), so the loop can resolve a light load from the latched weights. The windows also stay disarmed (ENW low, every clear held) from wake-up until the controller first enters LOCK, because from 0 V every window fires at once. With both, steady at tt locks 20 clocks after enable and holds 4.9 mV of ripple at 0.5 mA.
+The fix has two parts. Segment 1 of each side is now below the lightest load (0.5 coarse units async, 0.38 mA bleeder at tt), so the loop can resolve a light load from the latched weights. The windows also stay disarmed (ENW low, every clear held) from wake-up until the controller first enters LOCK, because from 0 V every window fires at once. They now arm a little earlier, at the first coarse-loop read inside the IN range (section Settling clocks and early arming). With both, steady at tt locks 20 clocks after enable and holds 4.9 mV of ripple at 0.5 mA.
 
 ### Wake-up read the quantizer before it was valid
 
@@ -329,13 +329,14 @@ The runs below are `signoff sim` on the schematic with the extracted quantizer, 
 | build/ctl/ls_ssh | ss_hot, 14 to 20 mA | return_error_mv (small_release) | no figure (21.5 in the sign-off run) | 4.63 |
 | build/ctl/ls_tt | tt, 0.5 to 20 mA | droop_mv of the step | 178.6 | 182.9 |
 | build/ctl/ls_tt | tt, 0.5 to 20 mA | recovery_ns of the step | no figure | 120.9 |
+| build/ctl/ls_tt_p5 | tt, 0.5 to 20 mA, steps 5 ns after the clock edge | droop_mv, overshoot_mv, recovery_ns | not run | 187.95, 153.53, 778.8 |
 
-At ss_cold the loop now locks 80 ns before the step, with the windows armed since 405 ns, and recovers in 240.8 ns. The steady run at tt takes 491 CPU-s, the runs at ss_cold and ss_hot 487 and 435 CPU-s.
+The run with the steps 5 ns after the clock edge is the only complete run at tt and 0.5 to 20 mA, and its 778.8 ns recovery is that of the return to 0.5 mA (549 ns for the slower step in the sign-off run, and 600 ns in the stretch row). In both runs the estimate that subtracts the bleeder leaves the code near 1/8 unit against the 0.47 that the load needs. Here async segment 1 and the bleeder then take turns for about 400 ns, and the loop locks at 0.31 units with V_OUT up to 40 mV low, inside the IN range, so the fine loop walks it back one unit every second clock. At ss_cold the loop now locks 80 ns before the step, with the windows armed since 405 ns, and recovers in 240.8 ns. The steady run at tt takes 491 CPU-s, the runs at ss_cold and ss_hot 487 and 435 CPU-s.
 
 Three cases stay open:
 
-- Three runs stopped with "timestep too small". The previous controller's runs at tt (0.5 to 20 mA) and ss_hot stopped on the 20 mA plateau at 1.596 and 1.776 us, and this controller's run at tt at 1.934 us, 9 ns after the load had returned to 0.5 mA, with the bleeder and the async array both on. The figures in the table are the project's measures applied to the first step's plateau of the partial waveforms, and the return has no figure.
-- small_release is met in this run, but not by a margin that its mechanism explains. At 20 mA and ss_hot one fine unit moves V_OUT by about 0.03 mV, so four equal moves in LOCK take the loop back to gain halving, and at the release it was halving at 1/32 unit. V_OUT at +34 mV is below RISE[1] and close to the DT[4] threshold, so the code crawled 1/32 unit a clock until DT[4] fired 220 ns after the release and an estimate brought it back. In the run before the tolerance change V_OUT held near +32 mV, DT[4] never fired and the row read 29.1 mV. A gain sized afresh after four equal steps in gain halving (scratch copy, before the tolerance change) kept the loop cycling at 14 and 20 mA until that run stopped with "timestep too small" at 1.44 us. After eight steps it gave 1.93 mV, but a recovery of 740.6 ns, so neither was kept.
+- Four runs stopped with "timestep too small". The previous controller's runs at tt (0.5 to 20 mA) and ss_hot stopped on the 20 mA plateau at 1.596 and 1.776 us. This controller's run at tt stopped at 1.934 us, 9 ns after the load had returned to 0.5 mA, with the bleeder and the async array both on, and the same run with the steps 10 ns after the clock edge (build/ctl/ls_tt_p10) at 1.056 us. The ls_tt figures in the table are the project's measures applied to the first step's plateau of the partial waveforms, and the return has no figure there.
+- small_release is met in this run, but only because DT[4] fired in time. At 20 mA and ss_hot one fine unit moves V_OUT by about 0.03 mV, so four equal moves in LOCK take the loop back to gain halving, and at the release it was halving at 1/32 unit. V_OUT at +34 mV is below RISE[1] and close to the DT[4] threshold, so the code crawled 1/32 unit a clock until DT[4] fired 220 ns after the release and an estimate brought it back. In the run before the tolerance change V_OUT held near +32 mV, DT[4] never fired and the row read 29.1 mV. A gain sized afresh after four equal steps in gain halving (scratch copy, before the tolerance change) kept the loop cycling at 14 and 20 mA until that run stopped with "timestep too small" at 1.44 us. After eight steps it gave 1.93 mV, but a recovery of 740.6 ns, so neither was kept.
 - steady at ff_cold (build/ctl/steady_ffc) now runs to the end, where the sign-off run stopped with "timestep too small". ripple_light reads 59.5 mV there against 40. From START = 1 the loop needs several estimates at ff_cold, each followed by its two settling clocks, and locks 25 clocks after enable, so V_OUT is still 41 mV high when the window opens at 505 ns. The locked cycle alone is 31.4 mV (0.982 to 1.013 V over eight clocks).
 
 ## Range crossings
