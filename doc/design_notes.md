@@ -331,7 +331,7 @@ The runs below are `signoff sim` on the schematic with the extracted quantizer, 
 | build/ctl/ls_tt | tt, 0.5 to 20 mA | recovery_ns of the step | no figure | 120.9 |
 | build/ctl/ls_tt_p5 | tt, 0.5 to 20 mA, steps 5 ns after the clock edge | droop_mv, overshoot_mv, recovery_ns | not run | 187.95, 153.53, 778.8 |
 
-The run with the steps 5 ns after the clock edge is the only complete run at tt and 0.5 to 20 mA, and its 778.8 ns recovery is that of the return to 0.5 mA (549 ns for the slower step in the sign-off run, and 600 ns in the stretch row). In both runs the estimate that subtracts the bleeder leaves the code near 1/8 unit against the 0.47 that the load needs. Here async segment 1 and the bleeder then take turns for about 400 ns, and the loop locks at 0.31 units with V_OUT up to 40 mV low, inside the IN range, so the fine loop walks it back one unit every second clock. At ss_cold the loop now locks 80 ns before the step, with the windows armed since 405 ns, and recovers in 240.8 ns. The steady run at tt takes 491 CPU-s, the runs at ss_cold and ss_hot 487 and 435 CPU-s.
+The run with the steps 5 ns after the clock edge is the only complete run at tt and 0.5 to 20 mA, and its 778.8 ns recovery is that of the return to 0.5 mA (549 ns for the slower step in the sign-off run, and 600 ns in the stretch row). In both runs the estimate that subtracts the bleeder leaves the code near 1/8 unit against the 0.47 that the load needs. Here async segment 1 and the bleeder then take turns for about 400 ns, and the loop locks at 0.31 units with V_OUT up to 40 mV low, inside the IN range, so the fine loop walks it back one fine unit every second clock. At ss_cold the loop now locks 80 ns before the step, with the windows armed since 405 ns, and recovers in 240.8 ns. The steady run at tt takes 491 CPU-s, the runs at ss_cold and ss_hot 487 and 435 CPU-s.
 
 Three cases stay open:
 
