@@ -16,19 +16,24 @@ ven en_source 0 pwl(0 0 100n 0 100.1n {vdd})
 * Steps start phase after the rising clock edges at 0.805 and 1.905 us, and the run ends at
 * 3.025 us. Each plateau is longer than the 1 us recovery limit, so a run that never settles
 * cannot read as recovered.
+* The source's current falls off below about 0.3 V, as a logic block's does, so before enable
+* it cannot pull V_OUT below VSS. Above 0.8 V it is within 1 ppm of the profile.
 vload_sense vout load 0
 rload load 0 2k
-iload load 0 pwl(0 {i_low - 0.5m} {0.805u + phase} {i_low - 0.5m} {0.825u + phase} {i_high - 0.5m}
+vprofile profile 0 pwl(0 {i_low - 0.5m} {0.805u + phase} {i_low - 0.5m} {0.825u + phase} {i_high - 0.5m}
 + {1.905u + phase} {i_high - 0.5m} {1.925u + phase} {i_low - 0.5m})
+bload load 0 i = v(profile) * tanh(v(load) / 0.1)
 
 * Speed the run up: a looser reltol halves the time points and trapezoidal integration
 * with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
 * The block benches keep gear and 1e-4. A 10 GOhm shunt on every node stops the 'timestep
 * too small' that floating stack nodes caused at 1e-3. At ff_hot 1 TOhm was not enough when
-* the windows armed with V_OUT 120 mV low. The shunts draw less than 1 uA in all.
+* the windows armed with V_OUT 120 mV low. gmin = 1e-10 carried a tt run past the same stop,
+* an async segment firing while the bleeder held V_OUT 45 mV low. The shunts and gmin draw
+* less than 2 uA in all.
 * The 0.1 pC charge tolerance keeps the step control off the femtocoulomb gate charges. It
 * saves a quarter of the time and moved async_block's droops at tt by less than 0.5 mV.
-.option reltol=1e-3 rshunt=1e10 method=trap chgtol=1e-13
+.option reltol=1e-3 rshunt=1e10 gmin=1e-10 method=trap chgtol=1e-13
 .tran 1n 3.025u 0 2n
 .control
 set wr_singlescale

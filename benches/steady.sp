@@ -17,10 +17,12 @@ iload load 0 pwl(0 0 1.005u 0 1.025u 4.5m 1.705u 4.5m 1.725u 19.5m)
 * with a 2 ns step limit saves a quarter more, with the same means and ripple as gear at tt.
 * The block benches keep gear and 1e-4. A 10 GOhm shunt on every node stops the 'timestep
 * too small' that floating stack nodes caused at 1e-3. At ff_hot 1 TOhm was not enough when
-* the windows armed with V_OUT 120 mV low. The shunts draw less than 1 uA in all.
+* the windows armed with V_OUT 120 mV low. gmin = 1e-10 carried a tt run past the same stop,
+* an async segment firing while the bleeder held V_OUT 45 mV low. The shunts and gmin draw
+* less than 2 uA in all.
 * The 0.1 pC charge tolerance keeps the step control off the femtocoulomb gate charges. It
 * saves a quarter of the time and moved async_block's droops at tt by less than 0.5 mV.
-.option reltol=1e-3 rshunt=1e10 method=trap chgtol=1e-13
+.option reltol=1e-3 rshunt=1e10 gmin=1e-10 method=trap chgtol=1e-13
 .tran 1n 2.705u 0 2n
 .control
 set wr_singlescale
