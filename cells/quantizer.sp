@@ -8,9 +8,10 @@ xload Y D2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xyoff Y ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * logic threshold and output
-* strong NMOS puts the trip point near D2, which tracks it over corners
+* A strong NMOS puts the trip point near D2, which tracks it over corners. The short PMOS
+* keeps the gate load on Y small, since Y falls on the second stage's current alone.
 xthn Z Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xthp Z Y VIN VIN sg13_lv_pmos w=0.3u l=0.6u
+xthp Z Y VIN VIN sg13_lv_pmos w=0.3u l=0.2u
 xdrn DT Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdrp DT Z VIN VIN sg13_lv_pmos w=0.6u l=0.13u
 .ends quantizer_lttc
@@ -31,12 +32,24 @@ xrepn D D VSS VSS sg13_lv_nmos w=2u l=8u ng=2
 xdoff D ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * second replica
-* Sets the second-stage current, about 1.6 uA at tt. Its enable switch is on the drain side,
+* Sets the second-stage current, about 3.5 uA at tt. Its enable switch is on the drain side,
 * where the drop barely moves the current.
 xrep2p r2 D VIN VIN sg13_lv_pmos w=0.6u l=0.2u
 xrep2s r2 ENA D2 VSS sg13_lv_nmos w=1u l=0.13u
 xrep2n D2 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xd2off D2 ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* start-up
+* While D is low, sense rises and the follower xinj pulls D up from feed. xsun has the loads'
+* density and xsup an eighth of the replica's W/L, so sense falls and xinj turns off once D is
+* within about a tenth of its overdrive, and D never overshoots. ENA low holds sense at VSS, and
+* the two switches in series keep the power-down leakage of the feed path small.
+xsus stack ENAB VIN VIN sg13_lv_pmos w=1u l=0.13u
+xsusb feed ENAB stack VIN sg13_lv_pmos w=1u l=0.13u
+xsup sense VREF feed VIN sg13_lv_pmos w=0.3u l=1.6u
+xsun sense D VSS VSS sg13_lv_nmos w=0.3u l=8u
+xsoff sense ENAB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xinj feed sense D VSS sg13_lv_nmos w=2u l=0.13u
 
 * centre first stage
 * An exact copy of the replica. 6 and 16 um2 keep the centre offset near 2 mV sigma at the tap.
@@ -208,33 +221,33 @@ xdummy2 VSS VSS VSS rppd w=1u l=1.25u
 * load counted (16 fF for a DROOP input, 8 fF for a RISE input, 25 and 50 fF for the quantizer
 * inputs). Without it the 12.5 kOhm tap source and about 270 fF of gates delay the taps by 2.3
 * to 2.8 ns on a 50 mV/ns ramp. The caps to VSS are written by scripts/tap_caps.py, which takes
-* the drawn tap wiring off them, since 9 to 24 fF of it would otherwise hold each tap back.
+* the drawn tap wiring off them, since 9 to 37 fF of it would otherwise hold each tap back.
 xcu75 VOUT TAPL3 cap_cmim w=12.45u l=12.45u
-xcd75 VSS TAPL3 cap_cmim w=9.62u l=9.62u
+xcd75 VSS TAPL3 cap_cmim w=9.61u l=9.61u
 xcu73 VOUT tap0 cap_cmim w=8.67u l=8.67u
-xcd73 VSS tap0 cap_cmim w=5.67u l=5.67u
+xcd73 VSS tap0 cap_cmim w=3.95u l=3.95u
 xcu71 VOUT TAPL2 cap_cmim w=12.11u l=12.11u
-xcd71 VSS TAPL2 cap_cmim w=10.05u l=10.05u
+xcd71 VSS TAPL2 cap_cmim w=10.04u l=10.04u
 xcu68 VOUT tap1 cap_cmim w=8.36u l=8.36u
-xcd68 VSS tap1 cap_cmim w=6.22u l=6.22u
+xcd68 VSS tap1 cap_cmim w=6.15u l=6.15u
 xcu67 VOUT TAPL1 cap_cmim w=11.76u l=11.76u
-xcd67 VSS TAPL1 cap_cmim w=10.45u l=10.45u
+xcd67 VSS TAPL1 cap_cmim w=10.43u l=10.43u
 xcu66 VOUT tap2 cap_cmim w=8.24u l=8.24u
-xcd66 VSS tap2 cap_cmim w=6.37u l=6.37u
+xcd66 VSS tap2 cap_cmim w=6.27u l=6.27u
 xcu64 VOUT tap3 cap_cmim w=9.95u l=9.95u
-xcd64 VSS tap3 cap_cmim w=7.61u l=7.61u
+xcd64 VSS tap3 cap_cmim w=7.60u l=7.60u
 xcu62 VOUT tap4 cap_cmim w=7.98u l=7.98u
-xcd62 VSS tap4 cap_cmim w=6.49u l=6.49u
+xcd62 VSS tap4 cap_cmim w=6.59u l=6.59u
 xcu61 VOUT TAPH1 cap_cmim w=11.22u l=11.22u
 xcd61 VSS TAPH1 cap_cmim w=11.24u l=11.24u
 xcu60 VOUT tap5 cap_cmim w=7.85u l=7.85u
-xcd60 VSS tap5 cap_cmim w=6.70u l=6.70u
+xcd60 VSS tap5 cap_cmim w=6.74u l=6.74u
 xcu58 VOUT TAPH2 cap_cmim w=10.94u l=10.94u
-xcd58 VSS TAPH2 cap_cmim w=11.51u l=11.51u
+xcd58 VSS TAPH2 cap_cmim w=11.45u l=11.45u
 xcu57 VOUT tap6 cap_cmim w=7.65u l=7.65u
-xcd57 VSS tap6 cap_cmim w=6.39u l=6.39u
+xcd57 VSS tap6 cap_cmim w=6.33u l=6.33u
 xcu56 VOUT TAPH3 cap_cmim w=10.75u l=10.75u
-xcd56 VSS TAPH3 cap_cmim w=11.70u l=11.70u
+xcd56 VSS TAPH3 cap_cmim w=11.66u l=11.66u
 
 
 * lock comparator feed
@@ -242,5 +255,5 @@ xcd56 VSS TAPH3 cap_cmim w=11.70u l=11.70u
 * comparator input.
 xfbr tap3 FB VSS rppd w=0.5u l=19u
 xfbu VOUT FB cap_cmim w=8.11u l=8.11u
-xfbd VSS FB cap_cmim w=7.34u l=7.34u
+xfbd VSS FB cap_cmim w=7.53u l=7.53u
 .ends quantizer

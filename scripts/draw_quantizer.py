@@ -16,11 +16,22 @@ TEXT = {"m3": (30, 25), "tm1": (126, 25)}
 
 TRACK_PITCH = 0.6
 SLOT_GAP = 1.0
+KIND_GAP = 2.0
 UNIT_PITCH = 1.85
 
-# Devices of cells/quantizer.sp: name, finger width, length, fingers, drain, gate, source.
-# A device of several fingers is drawn as single-finger transistors, which LVS merges.
-NMOS = [
+# Devices of cells/quantizer.sp: name, finger width, length, fingers, drain, gate, source and
+# an optional style. A device of several fingers is drawn as single-finger transistors, which
+# LVS merges. "flip" puts the drain on the left strip, "shared" draws two fingers as one PCell
+# with their drain in the middle.
+STARTUP_PMOS = [
+    ("xsus", 1.0, 0.13, 1, "stack", "ENAB", "VIN"),
+    ("xsusb", 1.0, 0.13, 1, "feed", "ENAB", "stack"),
+    ("xsup", 0.3, 1.6, 1, "sense", "VREF", "feed"),
+]
+BIAS_NMOS = [
+    ("xinj", 2.0, 0.13, 1, "feed", "sense", "D"),
+    ("xsoff", 0.3, 0.13, 1, "sense", "ENAB", "VSS"),
+    ("xsun", 0.3, 8.0, 1, "sense", "D", "VSS"),
     ("xenan", 0.3, 0.13, 1, "ENAB", "ENA", "VSS"),
     ("xdoff", 0.3, 0.13, 1, "D", "ENAB", "VSS"),
     ("xd2off", 0.3, 0.13, 1, "D2", "ENAB", "VSS"),
@@ -29,42 +40,59 @@ NMOS = [
     ("xrep2n", 0.3, 0.5, 1, "D2", "D2", "VSS"),
     ("xrepn", 1.0, 8.0, 2, "D", "D", "VSS"),
 ]
-PMOS = [
+BIAS_PMOS = [
     ("xenap", 0.6, 0.13, 1, "ENAB", "ENA", "VIN"),
     ("xrepsp", 2.0, 0.13, 4, "r1", "ENAB", "D"),
     ("xrep2p", 0.6, 0.2, 1, "r2", "D", "VIN"),
 ]
 
-# One group a comparator, its NMOS and PMOS parts starting at the same x, so that its inner
-# nets stay short. The centre comparator comes first, next to the common-centroid group that
-# holds its input device.
-GROUPS = []
-for index in (3, 0, 1, 2, 4, 5, 6):
-    nmos = [(f"xld{index}", 1.0, 8.0, 2 if index == 3 else 1, f"x{index}", "D", "VSS")]
-    pmos = [] if index == 3 else [(f"xin{index}", 1.5, 2.0, 1, f"x{index}", f"tap{index}", "VIN")]
-    nmos += [
-        (f"xload{index}", 0.3, 0.5, 1, f"y{index}", "D2", "VSS"),
-        (f"xyoff{index}", 0.3, 0.13, 1, f"y{index}", "ENAB", "VSS"),
-        (f"xthn{index}", 0.6, 0.13, 1, f"z{index}", f"y{index}", "VSS"),
-        (f"xdrn{index}", 0.3, 0.13, 1, f"DT{index}", f"z{index}", "VSS"),
-    ]
-    pmos += [
+# Replica and centre input as A B B A between dummies, since their match sets the centre
+# threshold. The centre input's two fingers share one drain, and the halves mirror each other.
+CENTROID = [
+    ("xdummy", 1.5, 2.0, 1, "VIN", "VIN", "VIN"),
+    ("xrepp", 1.5, 2.0, 1, "r1", "VREF", "VIN"),
+    ("xin3", 1.5, 2.0, 2, "x3", "tap3", "VIN", "shared"),
+    ("xrepp", 1.5, 2.0, 1, "r1", "VREF", "VIN", "flip"),
+    ("xdummy", 1.5, 2.0, 1, "VIN", "VIN", "VIN"),
+]
+
+
+def stages(index):
+    """Second stage and output inverters of one comparator, PMOS then NMOS."""
+    pmos = [
         (f"xgain{index}", 0.6, 0.2, 1, f"y{index}", f"x{index}", "VIN"),
-        (f"xthp{index}", 0.3, 0.6, 1, f"z{index}", f"y{index}", "VIN"),
+        (f"xthp{index}", 0.3, 0.2, 1, f"z{index}", f"y{index}", "VIN"),
         (f"xdrp{index}", 0.6, 0.13, 1, f"DT{index}", f"z{index}", "VIN"),
     ]
-    GROUPS.append((nmos, pmos))
+    nmos = [
+        (f"xdrn{index}", 0.3, 0.13, 1, f"DT{index}", f"z{index}", "VSS"),
+        (f"xthn{index}", 0.6, 0.13, 1, f"z{index}", f"y{index}", "VSS"),
+        (f"xyoff{index}", 0.3, 0.13, 1, f"y{index}", "ENAB", "VSS"),
+        (f"xload{index}", 0.3, 0.5, 1, f"y{index}", "D2", "VSS"),
+    ]
+    return pmos, nmos
 
-# Replica and centre input as A B B A between dummies, since their match sets the centre
-# threshold.
-CENTROID = [
-    ("VIN", "VIN", "VIN"),
-    ("r1", "VREF", "VIN"),
-    ("x3", "tap3", "VIN"),
-    ("x3", "tap3", "VIN"),
-    ("r1", "VREF", "VIN"),
-    ("VIN", "VIN", "VIN"),
-]
+
+def comparator(index):
+    """One comparator as load, PMOS part and NMOS part along its row, so that X, Y and Z stay
+    inside the group and reach the channel only on its nearest tracks."""
+    pmos, nmos = stages(index)
+    if index == 3:
+        load = [("xld3", 1.0, 8.0, 2, "x3", "D", "VSS", "shared")]
+    else:
+        load = [(f"xld{index}", 1.0, 8.0, 1, f"x{index}", "D", "VSS")]
+        pmos = [(f"xin{index}", 1.5, 2.0, 1, f"x{index}", f"tap{index}", "VIN", "flip")] + pmos
+    return [("nmos", load), ("pmos", pmos), ("nmos", nmos)]
+
+
+# Rows as parts of one device kind, from the left. The centre comparator sits in the lower row
+# under the common-centroid group, whose shared drain drops straight onto its X track.
+# The start-up devices come first in the lower row, so that sense and feed stay short.
+LOWER = [("pmos", STARTUP_PMOS), ("nmos", BIAS_NMOS)] + comparator(3) + comparator(0) + comparator(1)
+UPPER = [("pmos", BIAS_PMOS)] + comparator(4) + [("pmos", CENTROID)] + comparator(5) + \
+    comparator(6) + comparator(2)
+LOWER_GROUPS = (3, 0, 1)
+UPPER_GROUPS = (4, 5, 6, 2)
 
 # ladder: tap nets by units above VSS
 UNITS = 128
@@ -73,19 +101,22 @@ TAPS = {"TAPH3": 56, "tap6": 57, "TAPH2": 58, "tap5": 60, "TAPH1": 61, "tap4": 6
 
 # Tap capacitors, the side of the cap to VOUT and of the cap to VSS in um. The bottom
 # plates of a pair are the tap, so the pair shares one Metal5 plate.
-CAPS = [("TAPL3", 12.45, 9.62), ("tap0", 8.67, 5.67), ("TAPL2", 12.11, 10.05), ("tap1", 8.36, 6.22),
-        ("TAPL1", 11.76, 10.45), ("tap2", 8.24, 6.37), ("tap3", 9.95, 7.61), ("tap4", 7.98, 6.49),
-        ("TAPH1", 11.22, 11.24), ("tap5", 7.85, 6.70), ("TAPH2", 10.94, 11.51), ("tap6", 7.65, 6.39),
-        ("TAPH3", 10.75, 11.70), ("FB", 8.11, 7.34)]
+CAPS = [("TAPL3", 12.45, 9.61), ("tap0", 8.67, 3.95), ("TAPL2", 12.11, 10.04), ("tap1", 8.36, 6.15),
+        ("TAPL1", 11.76, 10.43), ("tap2", 8.24, 6.27), ("tap3", 9.95, 7.60), ("tap4", 7.98, 6.59),
+        ("TAPH1", 11.22, 11.24), ("tap5", 7.85, 6.74), ("TAPH2", 10.94, 11.45), ("tap6", 7.65, 6.33),
+        ("TAPH3", 10.75, 11.66), ("FB", 8.11, 7.53)]
 
-# channel tracks from the bottom; VOUT lowest, because it is reached from below at x > 0. The
-# comparators' inner nets share four tracks, one net a group, since their groups do not overlap.
-# X lies next to the PMOS row, where most of its stubs start, because every fF of wiring on X
-# slows a comparator, and 13 fF had slowed the extracted centre one from 3 to 13 ns.
-LOCAL = {f"{kind}{index}": kind for kind in ("x", "y", "z", "DT") for index in range(7)}
-TRACKS = ["VOUT", "VSS", "FB", "TAPL1", "TAPL2", "TAPL3", "TAPH1", "TAPH2", "TAPH3"] + \
-    [f"tap{index}" for index in range(7)] + ["VREF", "D", "D2", "r1", "r2", "ENA", "DT", "ENAB"] + \
-    ["z", "VIN", "y", "x"]
+# Channel tracks from the bottom, a tuple for nets whose spans never overlap and so share a
+# height. Each row's comparators keep X, Z, DT and Y on the tracks next to that row, X nearest,
+# because every fF on X or Y slows a comparator. Y runs between tracks that are empty over the
+# comparators, away from Z, which moves the other way, and from DT, whose coupling onto Y made
+# the output edge regenerative and stopped three mismatch runs with timestep too small. The
+# ladder and cap nets lie left of the transistors and share those heights.
+LOCAL = {f"{kind}{index}": f"{kind}_{row}" for row, groups in (("low", LOWER_GROUPS), ("up", UPPER_GROUPS))
+         for kind in ("x", "y", "z", "DT") for index in groups}
+TRACKS = [("x_low", "TAPL1"), ("z_low", "TAPL2"), ("DT_low", "TAPL3"), ("sense", "FB"), ("y_low", "TAPH1", "feed"),
+          "VOUT", "VSS"] + [f"tap{index}" for index in range(7)] + ["VREF", "D", "D2", "r1", "r2", "ENAB", "VIN"] + \
+    [("TAPH2", "stack"), "y_up", ("ENA", "TAPH3"), "DT_up", "z_up", "x_up"]
 PORTS = ["VIN", "VSS", "VOUT", "VREF", "ENA", "FB", "TAPL1", "TAPL2", "TAPL3", "TAPH1", "TAPH2", "TAPH3"] + \
     [f"DT{index}" for index in range(7)]
 
@@ -151,9 +182,12 @@ class Channel:
 
     def __init__(self, drawing, bottom):
         self.drawing = drawing
-        rows = {name: bottom + TRACK_PITCH * (number + 0.5) for number, name in enumerate(TRACKS)}
+        rows = {}
+        for number, names in enumerate(TRACKS):
+            for name in names if isinstance(names, tuple) else (names,):
+                rows[name] = bottom + TRACK_PITCH * (number + 0.5)
         self.y = {net: rows[row] for net, row in LOCAL.items()}
-        self.y.update({net: y for net, y in rows.items() if net not in ("x", "y", "z", "DT")})
+        self.y.update({net: y for net, y in rows.items() if net not in LOCAL.values()})
         self.bottom = bottom
         self.top = bottom + TRACK_PITCH * len(TRACKS)
         self.used = []
@@ -188,29 +222,39 @@ class Channel:
                 self.drawing.label("m3", net, left + 0.1, y)
 
 
-def transistor(drawing, channel, kind, width, length, x, edge, upward, drain, gate, source):
-    """One finger whose gate edge faces the channel at y = edge; returns the next free x."""
+def transistor(drawing, channel, kind, width, length, x, edge, upward, drain, gate, source, style="", local=()):
+    """One finger, or two sharing their drain, whose gate edge faces the channel at y = edge.
+    Strips on a net in local get no stub, because a strap joins them to the tie bar. Returns
+    the next free x and the diffusion strips as (x, net)."""
     sign = 1 if upward else -1
+    fingers = 2 if style == "shared" else 1
     base = edge - width if upward else edge + width
-    drawing.pcell(kind, {"w": f"{width}u", "l": f"{length}u", "ng": 1}, x, base, mirror=not upward)
+    drawing.pcell(kind, {"w": f"{width * fingers}u", "l": f"{length}u", "ng": fingers}, x, base,
+                  mirror=not upward)
     stub = "m2" if upward else "m4"
-    source_x = x + 0.15
-    drain_x = x + 0.53 + length
-    gate_x = drain_x + SLOT_GAP
+    pitch = length + 0.38
+    nets = [source, drain, source] if style == "shared" else [drain, source] if style == "flip" else [source, drain]
+    strips = [(x + 0.15 + number * pitch, net) for number, net in enumerate(nets)]
+    gate_x = strips[-1][0] + SLOT_GAP
 
     # source and drain
     pad_y = edge - sign * max(min(width / 2, 0.5), 0.165)
-    for net, strip in ((source, source_x), (drain, drain_x)):
+    for strip, net in strips:
+        if net in local:
+            continue
         drawing.via(1, strip, pad_y)
         if not upward:
             drawing.stack(strip, pad_y, 2, 4)
         channel.drop(net, strip, pad_y, stub)
 
-    # gate contact beyond the active area
+    # gate contact beyond the active area, with a poly bar across a shared drain
     left = x + 0.34
     centre = left + length / 2
     drawing.box("poly", left, edge, left + length, edge + sign * 0.2)
     drawing.box("poly", centre - 0.15, edge + sign * 0.2, centre + 0.15, edge + sign * 0.5)
+    if fingers == 2:
+        drawing.box("poly", left + pitch, edge, left + pitch + length, edge + sign * 0.2)
+        drawing.box("poly", centre, edge + sign * 0.2, centre + pitch, edge + sign * 0.5)
     drawing.box("cont", centre - 0.08, edge + sign * 0.27, centre + 0.08, edge + sign * 0.43)
     drawing.box("m1", centre - 0.15, edge + sign * 0.2, gate_x + 0.155, edge + sign * 0.5)
     gate_y = edge + sign * 0.35
@@ -218,51 +262,67 @@ def transistor(drawing, channel, kind, width, length, x, edge, upward, drain, ga
     if not upward:
         drawing.stack(gate_x, gate_y, 2, 4)
     channel.drop(gate, gate_x, gate_y, stub)
-    return gate_x + SLOT_GAP
+    return gate_x + SLOT_GAP, strips
+
+
+def place_row(drawing, channel, parts, edge, upward, starts=None):
+    """Places a row of parts from x = 0, with a gap where the device kind changes. Returns one
+    span for each run of one kind: kind, left, right and its strips as (x, net, width)."""
+    starts = starts or {}
+    spans = []
+    x = 0.0
+    for kind, devices in parts:
+        if spans and spans[-1][0] != kind:
+            x += KIND_GAP
+        x = max(x, starts.get(id(devices), x))
+        if not spans or spans[-1][0] != kind:
+            spans.append([kind, x, x, []])
+        supply = "VSS" if kind == "nmos" else "VIN"
+        for name, width, length, fingers, drain, gate, source, *style in devices:
+            style = style[0] if style else ""
+            for _ in range(1 if style == "shared" else fingers):
+                # the first supply strip of a span carries its tie bar to the channel
+                local = (supply,) if any(net == supply for _, net, _ in spans[-1][3]) else ()
+                x, strips = transistor(drawing, channel, kind, width, length, x, edge, upward,
+                                       drain, gate, source, style, local)
+                spans[-1][3] += [(strip, net, width) for strip, net in strips]
+        spans[-1][2] = x
+    return spans
+
+
+def tie_row(drawing, spans, edge, upward):
+    """Body ties beyond the devices of a row: substrate ties under NMOS, well ties in the well
+    over PMOS, each run on its own Metal1 bar. Every supply source strip is strapped to the bar,
+    which keeps supply stubs away from the comparators' inner nets."""
+    sign = 1 if upward else -1
+    tie_y = edge - 2.0 - 1.6 if upward else edge + 2.0 + 1.0
+    for kind, left, right, strips in spans:
+        tie, supply = ("ptap1", "VSS") if kind == "nmos" else ("ntap1", "VIN")
+        places = [left + step for step in range(0, max(int(right - left - 1.0), 1), 12)]
+        for place in places:
+            drawing.pcell(tie, {"w": "1u", "l": "1u"}, place, tie_y)
+        drawing.box("m1", left, tie_y + 0.08, max(right - 0.5, places[-1] + 1.0), tie_y + 0.92)
+        for strip, net, width in strips:
+            if net == supply:
+                drawing.box("m1", strip - 0.08, edge - sign * width, strip + 0.08, tie_y + 0.5)
+        if kind == "pmos":
+            low, high = (tie_y - 0.5, edge + 0.5) if upward else (edge - 0.5, tie_y + 1.5)
+            drawing.box("nwell", left - 0.5, low, right - 0.2, high)
 
 
 def draw_rows(drawing, channel):
-    """NMOS row below the channel, PMOS row above it, each with its body ties."""
+    """Lower row below the channel and upper row above it, each with its body ties. The
+    common-centroid group is placed so that its shared drain lands between the centre
+    comparator's load and second stage in the lower row."""
     edge_n = channel.bottom - 1.0
     edge_p = channel.top + 1.0
-
-    def place(devices, kind, x, edge, upward):
-        for name, width, length, fingers, drain, gate, source in devices:
-            for _ in range(fingers):
-                x = transistor(drawing, channel, kind, width, length, x, edge, upward, drain, gate, source)
-        return x
-
-    # shared bias and enable devices, and the common-centroid group
-    x_n = place(NMOS, "nmos", 0.0, edge_n, True)
-    x_p = place(PMOS, "pmos", 0.0, edge_p, False)
-    for drain, gate, source in CENTROID:
-        x_p = transistor(drawing, channel, "pmos", 1.5, 2.0, x_p, edge_p, False, drain, gate, source)
-
-    # comparator groups, aligned in both rows
-    for nmos, pmos in GROUPS:
-        start = max(x_n, x_p)
-        x_n = place(nmos, "nmos", start, edge_n, True)
-        x_p = place(pmos, "pmos", start, edge_p, False)
-    right = max(x_n, x_p)
-
-    # substrate ties under the NMOS row
-    tie_y = edge_n - 2.0 - 1.6
-    for tie_x in range(0, int(right) + 1, 15):
-        drawing.pcell("ptap1", {"w": "1u", "l": "1u"}, tie_x, tie_y)
-    drawing.box("m1", -1.3, tie_y + 0.08, right + 1.0, tie_y + 0.92)
-    drawing.via(1, -1.0, tie_y + 0.5)
-    channel.drop("VSS", -1.0, tie_y + 0.5, "m2")
-
-    # well and its ties over the PMOS row
-    tie_y = edge_p + 2.0 + 1.0
-    drawing.box("nwell", -1.8, edge_p - 0.5, right + 1.0, tie_y + 1.5)
-    for tie_x in range(0, int(right) + 1, 15):
-        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, tie_x, tie_y)
-    drawing.box("m1", -1.3, tie_y + 0.08, right + 1.0, tie_y + 0.92)
-    drawing.via(1, -1.0, tie_y + 0.5)
-    drawing.stack(-1.0, tie_y + 0.5, 2, 4)
-    channel.drop("VIN", -1.0, tie_y + 0.5, "m4")
-    return right
+    lower = place_row(drawing, channel, LOWER, edge_n, True)
+    x3 = next(strip for span in lower for strip, net, _ in span[3] if net == "x3")
+    drain_offset = 2 * (0.53 + 2.0 + 2 * SLOT_GAP) + 0.15 + 2.0 + 0.38
+    upper = place_row(drawing, channel, UPPER, edge_p, False, {id(CENTROID): x3 + 3.0 - drain_offset})
+    tie_row(drawing, lower, edge_n, True)
+    tie_row(drawing, upper, edge_p, False)
+    return max(span[2] for span in lower + upper)
 
 
 def draw_ladder(drawing, channel, top, unit_75_x):
@@ -395,10 +455,10 @@ def draw_feedback(drawing, channel, x, top):
 def main():
     output = os.environ.get("QUANTIZER_GDS", "build/layout/quantizer.gds")
     drawing = Drawing("quantizer")
-    nmos = NMOS + [device for group in GROUPS for device in group[0]]
-    pmos = PMOS + [device for group in GROUPS for device in group[1]]
-    print(f"draw_quantizer: {sum(d[3] for d in nmos)} NMOS and {sum(d[3] for d in pmos) + len(CENTROID)} "
-          f"PMOS fingers, {UNITS} ladder units and {len(CAPS)} capacitor pairs")
+    devices = [(kind, device) for kind, part in LOWER + UPPER for device in part]
+    count = {kind: sum(device[3] for part_kind, device in devices if part_kind == kind) for kind in ("nmos", "pmos")}
+    print(f"draw_quantizer: {count['nmos']} NMOS and {count['pmos']} PMOS fingers, {UNITS} ladder units "
+          f"and {len(CAPS)} capacitor pairs")
 
     channel = Channel(drawing, 6.0)
     right = draw_rows(drawing, channel)
