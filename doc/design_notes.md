@@ -285,17 +285,64 @@ controller_tb (394 checks) and reset_tb (55 checks) pass in Icarus, and controll
 
 ## Quantizer layout
 
-scripts/draw_quantizer.py draws the quantizer and its ladder with the kit's PCells, one at a time, and `make layout` writes build/layout/quantizer.gds. The NMOS row lies below a channel of Metal3 tracks and the PMOS row above it. Stubs reach the tracks on Metal2 from below and on Metal4 from above, so the two rows never cross. The shared bias and enable devices come first, then the common-centroid group (dummy, replica, centre input, centre input, replica, dummy), then one group for each comparator with its NMOS and PMOS parts starting at the same x. The ladder is a serpentine row of 128 rppd units of 1/1.25 um with a dummy at each end, and each tap reaches the channel on Metal4. The tap caps sit in two rows of seven pairs, each pair sharing its Metal5 plate, which is the tap. Every port is labelled on its Metal3 track. The block measures 43568 um2 and passes the kit's KLayout DRC and the LVS of `signoff run signoff/quantizer.toml`.
+scripts/draw_quantizer.py draws the quantizer and its ladder with the kit's PCells, one at a time, and `make layout` writes build/layout/quantizer.gds. Two device rows face a channel of 27 Metal3 tracks, one below it and one above it. Stubs reach the tracks on Metal2 from below and on Metal4 from above, so the two rows never cross. Each row is a run of parts of one device kind, NMOS in the substrate and PMOS in their own well, 2 um apart. The body ties sit in a strip beyond the devices, each part on its own Metal1 bar, and every supply source is strapped to that bar, so supply stubs stay out of the comparators.
 
-Drawing it meant these changes to the schematic: the estimated wire caps went, the lower tap caps are written with their VSS plate first (the PCell's top plate), and two devices below the PCells' 0.3 um finger became 0.3 um wide (the LTTC's ENAB pull-down, and its threshold PMOS at 0.3/0.6 um to keep its ratio).
+Each comparator is one group along its row: its first-stage load, then its input and second-stage PMOS, then its second-stage and output NMOS. Its X, Z, DT and Y run on tracks next to its row, X nearest, so none of them crosses the channel except the centre's X, which comes down from the common-centroid group. The upper row holds the bias and enable PMOS, comparator 4, the common-centroid group and comparators 5, 6 and 2. The common-centroid group is dummy, replica, centre input, replica, dummy, with the centre input's two fingers sharing one drain and the halves mirrored. The lower row holds the start-up devices, the bias and enable NMOS, the centre comparator and comparators 0 and 1. The centre comparator sits under the common-centroid group, whose shared drain drops straight onto the centre's X track. The ladder is a serpentine row of 128 rppd units of 1/1.25 um with a dummy at each end, and each tap reaches the channel on Metal4. The tap caps sit in two rows of seven pairs, each pair sharing its Metal5 plate, which is the tap. Every port is labelled on its Metal3 track. The block measures 44051 um2 and passes the kit's KLayout DRC and the LVS of `signoff run signoff/quantizer.toml` (239 devices and 19 ports), which also catches the planted ladder fault.
+
+Drawing it meant these changes to the schematic: the estimated wire caps went, the lower tap caps are written with their VSS plate first (the PCell's top plate), and two devices below the PCells' 0.3 um finger became 0.3 um wide (the LTTC's ENAB pull-down, and its threshold PMOS). The threshold PMOS is now 0.3/0.2 um instead of 0.3/0.6 um, which takes two thirds of its gate area off Y. After any drawing change you must rerun scripts/tap_caps.py on the extraction (`signoff extract signoff/quantizer.toml quantizer`, then `python3 scripts/tap_caps.py build/extracted/quantizer.spice --write`) and redraw, and a second pass must move nothing. The drawn tap wiring is 9 to 37 fF, the most on tap0, whose track runs beside VSS to comparator 0.
+
+### Start-up
+
+The bias node D carries about 0.9 pF of load gates and wiring and charges from the replica's own 3 to 8 uA, so the extracted outputs were valid only 121 to 228 ns after ENA. A start-up branch now drives it. While D is low, the node sense rises on xsup, a PMOS at VREF with an eighth of the replica's W/L, and the follower xinj pulls D up from a supply switched by ENAB. xsun has the loads' density on D, so it takes sense low, and turns xinj off, once D is within about a tenth of its overdrive of the final value. The trip point therefore tracks D over corners, and D never overshoots. In scratch reruns of the final extracted netlist that save D (final_CORNER in build/qstep/scratch/runs), its largest value equals its final value at tt, ss_cold, ss_hot and ff_hot. ENA low holds sense at VSS and opens two series switches, so the start-up draws no current in power-down beyond leakage. D2 follows D through the second replica and needs no start-up of its own. The branch draws 1.2 uA at tt once settled.
+
+### Results
+
+All figures are from the quantizer bench. "Before" is the drawing and schematic that this work started from, "after" the present one. The extracted rows simulate the netlist that signoff extracts from the layout. The runs are in build/qstep/base_CORNER and build/qstep/CORNER, the schematic ones in build/qstep/base_sch_CORNER and build/qstep/schematic_CORNER. tt, ss_cold and ff_hot ran in signoff/quantizer.toml, ss_hot in signoff/patrol_rail.toml.
+
+| corner, netlist | step_ns | enable_ns | center_error_mv | min_gap_mv | iq_ua | pd_na |
+|---|---|---|---|---|---|---|
+| tt, extracted, before | 12.28 | 136.1 | 2.65 | 28.34 | 59.55 | 2.48 |
+| tt, extracted, after | 5.38 | 91.4 | 1.72 | 28.42 | 60.75 | 2.44 |
+| ss_cold, extracted, before | 23.27 | 195.4 | 3.09 | 28.38 | 25.48 | 0.21 |
+| ss_cold, extracted, after | 9.64 | 94.4 | 2.82 | 28.47 | 25.86 | 0.20 |
+| ff_hot, extracted, before | 11.55 | 120.6 | 1.26 | 28.19 | 106.55 | 109.8 |
+| ff_hot, extracted, after | 4.60 | 94.7 | 1.31 | 28.24 | 109.08 | 110.7 |
+| ss_hot, extracted, before | 22.93 | 227.8 | 3.71 | 28.39 | 31.52 | 4.86 |
+| ss_hot, extracted, after | 9.51 | 123.6 | 3.35 | 28.51 | 31.94 | 4.87 |
+| tt, schematic, before | 3.87 | 104.3 | 1.45 | 28.32 | 59.55 | 2.50 |
+| tt, schematic, after | 3.60 | 73.9 | 1.39 | 28.31 | 60.75 | 2.47 |
+| ss_cold, schematic, before | 5.49 | 141.5 | 2.84 | 28.15 | 25.48 | 0.21 |
+| ss_cold, schematic, after | 5.23 | 71.6 | 2.82 | 28.14 | 25.86 | 0.20 |
+
+The quantizer's 30-sample mismatch at tt in the macro's configuration (`signoff sim signoff/patrol_rail.toml quantizer --corner tt --samples 30`, extracted) gives a worst centre error of 13.15 mV (sample 28, centre threshold sigma 4.4 mV) and a smallest gap of 15.32 mV (sample 26), against 11.57 mV (sigma 4.0 mV) and 15.53 mV before (build/qstep/mm and build/qstep/base_mm). The new netlist orders its devices differently, so each seed draws a different set of offsets, and the two worst cases do not compare sample for sample. In sample 28 all seven thresholds sit 3 to 17 mV low, so much of it is the replica's own draw, which moves them all. Disconnecting the start-up or restoring the old threshold PMOS in a copy of that netlist moved it by less than 0.3 mV.
+
+The step budget of 5 ns is met at ff_hot and missed at tt (5.38 ns) and ss_cold (9.64 ns). At tt the up step is set by X falling from near VIN to D, and the down step by X rising from near VSS and then Y falling on the second stage's 3.5 uA (waveforms of the scratch reruns final_tt and final_ss_cold). Removing the wiring caps from copies of the extracted netlist shows what is left to win. X's 3.5 fF costs 1.4 ns at tt and 3.6 ns at ss_cold, Y's 4.9 fF costs 1.1 and 1.4 ns, and Z and DT together cost 0.5 ns. With no wiring on those four nodes the centre answers in 2.9 ns at tt and 4.7 ns at ss_cold, so at ss_cold the devices alone nearly fill the budget. There the first stage slews its X node over 0.5 V on about 0.5 uA, and more current does not help much, because at a fixed gate overdrive the input's own drain capacitance grows with its current. Doubling every first stage in a schematic copy with 2 fF on each inner node took ss_cold only from 7.7 to 7.1 ns (scratch runs schw_ss_cold and i2_ss_cold).
+
+The outer comparators were measured with a scratch copy of the bench that steps V_OUT from 40 mV below to 40 mV above each tap's ratio threshold (64/k V) and back, on the extracted netlists (scratch runs steps_ladder_base_CORNER and steps_ladder_final_CORNER in build/qstep/scratch/runs). The figures are the delays in ns for V_OUT stepping up and down through the threshold.
+
+| comparator | tt before | tt after | ss_cold before | ss_cold after | ff_hot after | ss_hot after |
+|---|---|---|---|---|---|---|
+| DT[0], -123 mV | 7.5 / 11.4 | 4.8 / 7.1 | 13.6 / 17.6 | 8.7 / 11.3 | 3.2 / 5.6 | 8.4 / 11.6 |
+| DT[1], -59 mV | 8.9 / 11.6 | 5.5 / 7.1 | 17.0 / 17.0 | 10.5 / 10.9 | 3.6 / 5.6 | 10.4 / 10.7 |
+| DT[2], -30 mV | 9.0 / 11.8 | 5.9 / 7.5 | 16.9 / 16.9 | 11.2 / 11.4 | 3.9 / 5.9 | 11.1 / 11.0 |
+| DT[3], 0 mV | 11.5 / 13.9 | 4.9 / 6.1 | 21.8 / 18.3 | 9.1 / 9.0 | 3.3 / 5.0 | 9.0 / 8.6 |
+| DT[4], +32 mV | 10.6 / 12.3 | 6.9 / 8.0 | 19.8 / 15.8 | 13.3 / 11.5 | 4.3 / 6.3 | 13.1 / 10.5 |
+| DT[5], +67 mV | 12.4 / 12.6 | 7.8 / 7.9 | 22.5 / 15.5 | 14.5 / 11.2 | 4.6 / 5.9 | 14.5 / 10.0 |
+| DT[6], +123 mV | 15.0 / 12.6 | 9.6 / 8.0 | 24.9 / 14.8 | 16.4 / 11.2 | 6.1 / 5.8 | 17.6 / 9.5 |
+
+The outer comparators run on half the centre's current with the same second stage, so they are slower than the centre. DT[4] to DT[6] answer a rising V_OUT more slowly, partly because a tap nearer VSS sees less of each V_OUT step (17.8 mV at DT[6]'s tap against 22.8 mV at DT[0]'s). Before the change DT[2], which decides the lower edge of the IN range, answered a falling V_OUT in 11.8 ns at tt and 16.9 ns at ss_cold, and it now takes 7.5 and 11.4 ns.
 
 ### Design failures
 
-- The first drawing ran every track across the whole block. The extraction put about 90 fF on every net, and the extracted quantizer bench at tt lost DT[0] and DT[6] altogether, with the centre comparator 19.8 ns late on a 40 mV step (3.3 ns on the schematic). Tracks now run only between their outermost stubs, each comparator's devices form one group aligned in both rows, and the comparators' inner nets share four tracks, one net a group, which cut the channel from 54 to 28 tracks.
-- That left the centre comparator at 13.5 ns. Removing every extracted cap from a copy of the netlist gave 3.2 ns, and keeping only the caps on the first-stage outputs X gave 10.6 ns, so X sets the delay: about 10 fF of wiring against a first stage that slews on a few uA. Moving the X track next to the PMOS row and the centre group next to the common-centroid group took it from 14.9 to 13.5 ns. The 5 ns budget for an LTTC is not met on the extracted netlist. The centre threshold holds (2.7 mV at tt, extracted), because the delay is the same both ways.
-- The extracted quantizer is slower to wake too. Its outputs are valid 136 ns after ENA at tt and 195 ns at ss_cold in the CI run of 23 December 2026 (quantizer bench), so at ss_cold the 190 ns capture can read DT unsettled. Not mended yet, listed in signoff/pending.
+- The first drawing ran every track across the whole block. The extraction put about 90 fF on every net, and the extracted quantizer bench at tt lost DT[0] and DT[6] altogether, with the centre comparator 19.8 ns late on a 40 mV step (3.3 ns on the schematic). Tracks were cut to run only between their outermost stubs, which cut the channel from 54 to 28 tracks.
+- The second drawing put every NMOS below the channel and every PMOS above it, so each comparator's X, Y, Z and DT crossed the whole channel. The extraction put 10.6 fF on the centre's X, 14.1 fF on its Y and 12.4 fF on its Z, and the centre answered in 12.3 ns at tt and 23.3 ns at ss_cold (build/qstep/base_tt and base_ss_cold, extracted). The present drawing keeps each comparator on one side, which brought those nodes to 3.5, 4.9 and 3.0 fF.
+- The first start-up sat in the shared bias parts of both rows, so sense crossed the channel and carried 15.5 fF. At ss_cold it took 70 ns to rise to 0.87 V, D was still 60 mV short then, and the outputs were valid after 172 ns (build/qstep/try1_ss_cold, extracted, and its scratch rerun try1_ss_cold). The start-up devices now sit together at the left end of the lower row.
+- A follower of 0.6 um then left D about 50 mV short of its final value 60 ns after ENA at ss_hot, because a follower can lift its source only to about VIN less its threshold. The rest came at the replica's own rate, and the outputs were valid after 170 ns (scratch run try2_ss_hot, extracted). A 2 um follower, a trip point nearer the final D and wider switches gave 124 ns (scratch run e7_ss_hot). A single 1 um switch leaked 1.5 nA more in power-down at ff_hot than the two in series (scratch runs e6_ff_hot and e7_ff_hot), hence the series pair.
+- With the short threshold PMOS and Y's track next to DT's, 3 of the 30 mismatch samples at tt stopped with "timestep too small" at an output edge. DT couples back onto Y in the direction that Y is already moving, so the edge became regenerative. A scratch rerun of sample 11 finished once that coupling was removed from its netlist, and reruns of samples 11 to 13 finished with the old PMOS. Y now runs between tracks that are empty over the comparators, and the 30 samples finish.
+- Taking the centre's X across the channel on Metal5 instead of Metal4 left it at 3.55 fF against 3.53 fF (extraction of a scratch drawing), and placing the centre comparator at the right end, where fewer tracks pass, gave 3.40 fF for 1764 um2 more. Neither was kept.
+- Four centre fingers against two replica fingers in a copy of the extracted netlist, with 3.2 fF more wiring on X for the longer spans, gave 5.03 ns at tt and 9.18 ns at ss_cold (scratch runs b3_tt and b3_ss_cold). They cost 8.1 uA at tt and raised the power-down current by 6% at ff_hot and 18% at ss_hot, most likely through the doubled load, which sees VIN on X in power-down, so they were not kept. Twice the second-stage current in the centre comparator gave 5.34 ns at tt and 10.1 ns at ss_cold (scratch runs s2_tt and s2_ss_cold), no gain.
+- Widening the replica's and the centre's fingers by half instead, in a copy of the extracted netlist, moved every outer threshold up by 15 to 18 mV (scratch run c15_tt). Every comparator keeps the replica's finger widths of 1.5 um and 1 um.
 - At ss_hot the CI run's small_release and 5 to 20 mA runs never reach LOCK, and at ff_cold V_OUT cycles between about 0.8 and 1.18 V at 0.5 mA with the async array and the bleeder (waveforms of those runs). Both are listed with their rows in signoff/pending.
-- The drawn tap wiring adds 9 to 24 fF to each tap, which would hold the taps back on a fast ramp by about 10% of their step. scripts/tap_caps.py reads the extraction, takes the wiring beyond the 2 fF that the design counted off each lower cap, and writes the sizes into cells/quantizer.sp and the drawing script. A second pass moved no cap by more than 0.02 um.
 
 ## Whole circuit after the revised async loop
 
