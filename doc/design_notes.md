@@ -314,6 +314,8 @@ All figures are from the quantizer bench. "Before" is the drawing and schematic 
 | ss_cold, schematic, before | 5.49 | 141.5 | 2.84 | 28.15 | 25.48 | 0.21 |
 | ss_cold, schematic, after | 5.23 | 71.6 | 2.82 | 28.14 | 25.86 | 0.20 |
 
+At the three range crossings (`signoff sim benches/crossings.toml quantizer --samples 0`, extracted, build/qstep/cross_CORNER) the bench gives step_ns of 5.68, 4.07 and 10.04, enable_ns of 96.5, 74.4 and 121.7 and center_error_mv of 2.78, 0.06 and 3.41 at ff_hot_low, ff_wcs and ss_bcs, so the start-up turns off there too.
+
 The quantizer's 30-sample mismatch at tt in the macro's configuration (`signoff sim signoff/patrol_rail.toml quantizer --corner tt --samples 30`, extracted) gives a worst centre error of 13.15 mV (sample 28, centre threshold sigma 4.4 mV) and a smallest gap of 15.32 mV (sample 26), against 11.57 mV (sigma 4.0 mV) and 15.53 mV before (build/qstep/mm and build/qstep/base_mm). The new netlist orders its devices differently, so each seed draws a different set of offsets, and the two worst cases do not compare sample for sample. In sample 28 all seven thresholds sit 3 to 17 mV low, so much of it is the replica's own draw, which moves them all. Disconnecting the start-up or restoring the old threshold PMOS in a copy of that netlist moved it by less than 0.3 mV.
 
 The step budget of 5 ns is met at ff_hot and missed at tt (5.38 ns) and ss_cold (9.64 ns). At tt the up step is set by X falling from near VIN to D, and the down step by X rising from near VSS and then Y falling on the second stage's 3.5 uA (waveforms of the scratch reruns final_tt and final_ss_cold). Removing the wiring caps from copies of the extracted netlist shows what is left to win. X's 3.5 fF costs 1.4 ns at tt and 3.6 ns at ss_cold, Y's 4.9 fF costs 1.1 and 1.4 ns, and Z and DT together cost 0.5 ns. With no wiring on those four nodes the centre answers in 2.9 ns at tt and 4.7 ns at ss_cold, so at ss_cold the devices alone nearly fill the budget. There the first stage slews its X node over 0.5 V on about 0.5 uA, and more current does not help much, because at a fixed gate overdrive the input's own drain capacitance grows with its current. Doubling every first stage in a schematic copy with 2 fF on each inner node took ss_cold only from 7.7 to 7.1 ns (scratch runs schw_ss_cold and i2_ss_cold).
