@@ -95,7 +95,7 @@ Second review
      - serious
      - In LOCK, four equal UP decisions return the controller to gain halving with a fresh G.
      - ``controller_tb`` four-equal case. Row ``small_release``: ``load_step`` 20 to 14 mA at ss_hot, printing ``return_error_mv``, the final mean against the locked mean before the step.
-     - fixed in the logic, but the row reads 21.5 mV at ss_hot in the sign-off run of 23 December 2026, listed pending
+     - met: 5.42 mV at ss_hot in the sign-off run after the settling clocks (finding 21), though the design notes show it passing only because DT[4] fired in time
    * - 12
      - ff_cold, 12 to 0.5 mA after a falling edge. Bleeder segments latch more current than the array supplies and the cross-clears throw V_OUT past 200 mV.
      - serious
@@ -141,30 +141,64 @@ The first whole-circuit build showed latched async segments and the bleeder hand
      - serious
      - The bleeder is released only by CLRB, at the edge of an estimate that subtracted its weight. DROOP[1] no longer clears it, and the async array and the bleeder may fight for up to one clock.
      - ``segments`` bench (CLRB and ENW clear, a window pulse does not). Row ``async_overshoot`` on 20 and 12 to 0.5 mA at every corner. ``make review-runs``: load_step 20 to 0.5 and 12 to 0.5 mA at ff_cold at four clock phases.
-     - met where measured, ``async_overshoot`` at most 172.3 mV (ff_hot); the review runs are built but not run, listed pending
+     - met where measured, ``async_overshoot`` at most 170.7 mV (ff_hot); ``make review-runs`` run once (design notes): every ff_cold run stopped before its step, and at tt the release 10 ns after the clock edge droops 348 mV, open with the droop row
    * - 17
      - ff, 1.32 V, 0.5 to 6 mA with DROOP[2] and DROOP[3] set early. Segment 3 latches, RISE[1] clears it, and the cycle repeats. A capture with all three segments on overestimates the load.
      - serious
      - Segment 3 is cleared only by the controller. An estimate whose capture shows segment 3 on leaves segments 1 and 2 out of C_tot.
      - ``controller_tb`` case for the estimate with segment 3 on. Row ``async_droop`` on 0.5 to 20, 6 and 2 mA at every corner. ``make review-runs``: load_step 0.5 to 6 mA at ff_cold.
-     - ``async_droop`` met at tt and ff (at most 185.4 mV), missed at ss (219.9 mV at ss_hot) through the window latency, listed pending
+     - ``async_droop`` met at tt and ff (at most 182.7 mV), missed at ss (220.2 mV at ss_cold) through the window latency, listed pending
    * - 18
      - Doubling the first-stage current at most halves the first stage's part of the window delay, so the windows stay near 1.1 ns at ss_cold and segment 2 chatters by about 140 mV.
      - serious
      - DROOP first stages of up to 37 uA, and a first stage that changes too: its output is clamped about 100 mV below its trip point.
      - ``window_detector`` bench at every corner, rows ``window_latency_tt`` and ``window_latency``. Row ``quiescent`` at tt.
-     - open: 0.925 ns at tt and 1.40 ns at ss_cold, listed pending; ``quiescent`` met, 260.6 uA at tt
+     - open: 0.917 ns at tt and 1.389 ns at ss_cold, listed pending; ``quiescent`` met, 264.6 uA at tt
    * - 19
      - CI. Even at the plan's limits the runs take about 372 CPU-minutes.
      - moderate
      - Every whole-circuit run within 5 CPU-minutes and CI within 200 CPU-minutes. Benches that feed no row stay out of CI.
      - Every bench prints its CPU time, and .ci/run prints its total.
-     - open: whole-circuit runs take 7 to 24 CPU-minutes and the CI run 377.9 CPU-minutes, listed pending
+     - open: whole-circuit runs take 7 to 13 CPU-minutes and the sign-off run's ngspice time was about 292 CPU-minutes, listed pending
    * - 20
      - Wake-up. A strength comparator that settles just inside its budget is read unsettled, and SEL lands one class off.
      - moderate
      - STR and DT are first captured 190 ns after ENA, ENS stays high until that capture, and the coarse loop starts at the eleventh edge.
      - ``strength_monitor`` bench, row ``strength_settle``. ``wakeup`` at every corner. ``reset_tb`` and ``controller_tb`` wake-up cases.
-     - fixed: ``strength_settle`` at most 67.1 ns (ss_hot), ``wakeup`` met at every corner (at most 446.7 ns)
+     - fixed: ``strength_settle`` at most 67.1 ns (ss_hot); ``wakeup`` now misses at ss (runs stopped) and ff_hot (the loop left LOCK), listed pending
 
 The review of the first build's waveforms added a case that no reviewer raised. At ff_hot an estimate that subtracted the bleeder's weight emptied both codes, and a ratio times an empty code stays empty, so V_OUT fell below 0 V. A droop estimate on a code below a floor now starts from the floor, which doubles on each such clock (``controller_tb`` floor cases). The floor first started at 2 coarse units. The whole-circuit steady and load_step runs at tt then showed every small droop at 0.5 mA, where the code is about half a unit, lifted to 2 units and thrown into the upper windows, so the floor now starts at 1/8 unit, below the 0.5 mA code of every corner.
+
+Changes after the corner runs
+-----------------------------
+
+The sign-off runs of the revised loop showed three faults on their waveforms. The changes below were made from those waveforms and were not put through a separate review by reading, so each stands with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Status
+   * - 21
+     - tt and ff, 0.5 mA, wake-up; ss, 5 mA. Estimates on consecutive clocks compound, because V_OUT settles over several clocks at light load and the drawn quantizer answers late, so the loop locks 45 mV low at tt or never locks at ss before the step, and the windows, armed at the first lock, stay off.
+     - serious
+     - Two settling clocks after each estimate that the quantizer alone caused. The windows arm at the first coarse clock that reads V_OUT in range.
+     - ``controller_tb`` settling and arming cases. ``steady`` at every corner (row ``ripple_light``). ``load_step`` 5 to 20 mA at ss_cold and ss_hot, row ``small_release``.
+     - ripple_light met at tt (20.6 mV) and the loop locks before the step at ss; small_release met (5.42 mV); ripple_light still missed at ff_cold and ff_hot, regulation at ff_hot, listed pending
+   * - 22
+     - ff_hot, 0.5 mA, wake-up. The drawn quantizer reads "in range" with V_OUT 75 mV low on a 4.5 mV/ns fall, because about 10 fF of wiring on each first-stage output slews on a few uA (12.3 ns step at tt, 23.3 ns at ss_cold), and its outputs are valid 195 ns after ENA at ss_cold, after the 190 ns capture.
+     - serious
+     - Each comparator drawn in one row with its inner nets beside it, and a start-up on the bias node D that turns itself off just below D's final value.
+     - ``quantizer`` bench on the extracted netlist (``step_ns``, ``enable_ns``) at every corner and at the range crossings, row ``center``, 30-sample mismatch rows.
+     - step 5.38 ns at tt and 9.64 ns at ss_cold against 5 ns, outputs valid 91 to 124 ns after ENA, both listed pending; ``center`` and the mismatch rows met
+   * - 23
+     - Whole circuit, any corner. Runs stop with "timestep too small" as a DROOP window fires async segment 1, so their rows have no figure.
+     - serious
+     - 10 GOhm node shunts and gmin = 1e-10 in the whole-circuit decks carried scratch reruns past two such stops. The cause in the async path is not found yet.
+     - Every ``load_step`` and ``steady`` run of the sign-off, ``make review-runs``.
+     - open: 11 of 31 whole-circuit runs stopped in the sign-off run of 23 December 2026, listed pending (timestep_stops)

@@ -25,54 +25,54 @@ CLK 50 MHz, RST_N, EN, RANGE[1:0], START[5:0] ───────────�
 
 ## Results
 
-The figures below come from the CI run of 23 December 2026 (`.ci/run` on a clean clone, 8 cores), in ngspice 45 with the kit's PSP models. Every cell is simulated from its schematic except the quantizer and its ladder, which are simulated from the netlist extracted from the drawn layout. Each row gives the worst corner. "No figure" means that some runs stopped with "timestep too small", and such a row is a miss. Every miss stands in signoff/pending with its reason.
+The figures below come from the sign-off run of 23 December 2026 (`signoff run signoff/patrol_rail.toml` in the work tree, 6 cores), after the settling clocks and the redrawn quantizer, in ngspice 45 with the kit's PSP models. Every cell is simulated from its schematic except the quantizer and its ladder, which are simulated from the netlist extracted from the drawn layout. Each row gives the worst corner. "No figure" means that some runs stopped with "timestep too small", and such a row is a miss. Every miss stands in signoff/pending with its reason.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| regulation_tt | at most 20 mV | 0.6 mV | tt |
-| regulation | at most 20 mV | 0.73 mV where measured, no figure at ff_cold and ff_hot | ss_cold |
-| ripple_light | at most 40 mV | 63.9 mV, missed | tt |
-| ripple_heavy | at most 10 mV | 13.2 mV, missed | ss_cold |
-| load_regulation | at most 20 mV | 2.9 mV where measured, no figure at ff | tt |
-| quiescent | at most 300 uA | 260.6 uA | tt |
-| droop | at most 200 mV | 219 mV on 0.5 to 20 mA, 1136 mV on 5 to 20 mA, missed; 7 of 20 runs no figure | ss_cold |
-| overshoot | at most 200 mV | 190.7 mV where measured; 7 of 20 runs no figure | ff_cold |
-| recovery | at most 1000 ns | 1120 ns, missed; 7 of 20 runs no figure | ff_cold, 0.5 to 20 mA |
-| recovery_tt (stretch) | at most 600 ns | 549 ns on 0.5 to 20 mA | tt |
-| wakeup | at most 1000 ns | 446.7 ns | ss_hot |
+| regulation_tt | at most 20 mV | 0.4 mV | tt |
+| regulation | at most 20 mV | 956 mV, missed (V_OUT collapsed on the 5 mA plateau) | ff_hot |
+| ripple_light | at most 40 mV | 59.5 mV, missed | ff_cold |
+| ripple_heavy | at most 10 mV | 11.9 mV, missed | ss_cold |
+| load_regulation | at most 20 mV | 955 mV, missed (the same collapse) | ff_hot |
+| quiescent | at most 300 uA | 264.6 uA | tt |
+| droop | at most 200 mV | 330 mV on 0.5 to 2 mA, missed; 9 of 20 runs no figure | ff_hot |
+| overshoot | at most 200 mV | 161.5 mV where measured; 9 of 20 runs no figure | tt |
+| recovery | at most 1000 ns | 1040.6 ns, missed; 9 of 20 runs no figure | ff_hot, 0.5 to 2 mA |
+| recovery_tt (stretch) | at most 600 ns | 261.5 ns | tt, 0.5 to 20 mA |
+| wakeup | at most 1000 ns | no figure at ss_cold and ss_hot, 1150 ns (lower bound) at ff_hot, missed | ff_hot |
 | pd_current (stretch) | at most 2 uA | 4.91 uA, missed | ff_hot |
 | bleeder_sink | at least 20 mA | 22.2 mA | ff_hot |
-| bleeder_delay | at most 3 ns | 2.06 ns | ss_hot |
-| quantizer_center | at most 15 mV | 3.71 mV (extracted) | ss_hot |
-| quantizer_center_mismatch | at most 15 mV | 11.6 mV (extracted) | tt, 30 samples |
-| quantizer_order_mismatch | at least 5 mV | 15.5 mV (extracted) | tt, 30 samples |
+| bleeder_delay | at most 3 ns | 2.05 ns | ss_hot |
+| quantizer_center | at most 15 mV | 3.35 mV (extracted) | ss_hot |
+| quantizer_center_mismatch | at most 15 mV | 13.1 mV (extracted) | tt, 30 samples |
+| quantizer_order_mismatch | at least 5 mV | 15.3 mV (extracted) | tt, 30 samples |
 | lock_offset | at most 10 mV | 0.80 mV | ff_cold |
 | lock_offset_mismatch | at most 10 mV | 4.83 mV | tt, 30 samples |
 | model_droop, logic_bench, flow_* | | not built | |
 
-The drawn quantizer's own configuration (signoff/quantizer.toml) passes: DRC, LVS, and a centre error within 15 mV at tt, ss_cold and ff_hot on the extracted netlist. doc/quantizer_layout.png shows the layout (43568 um2).
+The drawn quantizer's own configuration (signoff/quantizer.toml) passes in the run of the same day: DRC, LVS, and a centre error within 15 mV at tt, ss_cold and ff_hot on the extracted netlist. doc/quantizer_layout.png shows the layout (44051 um2).
 
 The project adds rows of its own from the design reviews:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| async_droop | at most 200 mV | 219.9 mV, missed | ss_hot, code frozen |
-| async_overshoot | at most 200 mV | 172.3 mV | ff_hot, code frozen |
-| bleeder_full | at most 3 ns | 2.09 ns | ss_hot |
-| small_release | at most 10 mV | 21.5 mV, missed | ss_hot, 20 to 14 mA |
+| async_droop | at most 200 mV | 220.2 mV, missed | ss_cold, code frozen |
+| async_overshoot | at most 200 mV | 170.7 mV | ff_hot, code frozen |
+| bleeder_full | at most 3 ns | 2.08 ns | ss_hot |
+| small_release | at most 10 mV | 5.42 mV | ss_hot, 20 to 14 mA |
 | segment_strength | within 20% | -10.0% | ff_hot |
 | async_sink | at least 22 mA | 22.9 mA | ss_hot |
 | async_first, bleed_first | at most 3.5 and 1.2 mA | 3.28 and 1.17 mA | ss_cold, ff_cold |
 | bleed_strongest | at most 26 mA | 24.5 mA | ff_cold |
 | strength_settle | at most 180 ns | 67.1 ns | ss_hot |
 | async_latency | at most 0.25 ns | 0.222 ns | ss_hot |
-| window_latency_tt | at most 0.6 ns | 0.925 ns, missed | tt |
-| window_latency | at most 0.9 ns | 1.40 ns, missed | ss_cold |
-| window_threshold | at most 15 mV | 9.66 mV | ff_hot |
-| window_threshold_mismatch | at most 15 mV | no figure (one sample stopped), missed | tt, 30 samples |
+| window_latency_tt | at most 0.6 ns | 0.917 ns, missed | tt |
+| window_latency | at most 0.9 ns | 1.389 ns, missed | ss_cold |
+| window_threshold | at most 15 mV | 8.78 mV | ff_hot |
+| window_threshold_mismatch | at most 15 mV | no figure (two samples stopped), missed | tt, 30 samples |
 | window_rise_latency | at most 2 ns | 1.86 ns | ss_hot |
 
-CPU time: a whole-circuit run takes 7 to 24 CPU-minutes (load_step 7 to 24, steady about 10, wakeup about 3.5) against the 5 CPU-minutes planned, and the async block bench 4 to 8 CPU-minutes a corner. The CI run took 377.9 CPU-minutes and 48.1 minutes of wall time in all (its last lines), against the 200 CPU-minutes planned.
+CPU time: in that run a whole-circuit run took 7 to 13 CPU-minutes (load_step 7 to 9, steady 9 to 13, wakeup 2 to 8) against the 5 CPU-minutes planned, and ngspice took about 292 CPU-minutes in all, against the 200 CPU-minutes planned for the whole of CI. .ci/run prints the CPU and wall time of the whole job in its last lines.
 
 ## Pins
 
@@ -90,7 +90,7 @@ CPU time: a whole-circuit run takes 7 to 24 CPU-minutes (load_step 7 to 24, stea
 
 The analog macro (cells/patrol_rail.sp) and the controller (cells/controller.sp, which wraps the SystemVerilog in rtl/ for d_cosim) meet at COARSE_ON[63:0], FINE_ON[63:0], HOLDA[3:1], CLRB[3:1], SEL[2:0], ENA, ENW and ENS from the controller, and DT[6:0], DROOP[3:1], RISE[3:1], ASYNC[3:1], BLEED[3:1], STR[1:0] and UP from the macro. benches/regulator.sp connects the two with the bench's pin drivers.
 
-After enable, the controller raises ENA and ENS, loads START, captures STR and DT on the falling edge 190 ns after ENA, loads SEL = RANGE + STR0 + STR1 and starts the coarse loop at the eleventh edge. The windows, async array and bleeder are armed (ENW) at the first lock and stay armed until power-down.
+After enable, the controller raises ENA and ENS, loads START, captures STR and DT on the falling edge 190 ns after ENA, loads SEL = RANGE + STR0 + STR1 and starts the coarse loop at the eleventh edge. The windows, async array and bleeder are armed (ENW) at the first coarse-loop clock that reads V_OUT inside the quantizer's range, and stay armed until power-down. After an estimate from the quantizer alone, the coarse loop holds the code for two settling clocks before it reads the quantizer again.
 
 ## Getting started
 
@@ -103,7 +103,7 @@ python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt
 make demo
 ```
 
-It builds the controller and the quantizer's layout, runs the step, and writes build/demo/load_step_tt.png with V_OUT, the load and the number of coarse and fine units on, whatever the rows say. The run takes about 13 CPU-minutes.
+It builds the controller and the quantizer's layout, runs the step, and writes build/demo/load_step_tt.png with V_OUT, the load and the number of coarse and fine units on, whatever the rows say. The run takes about 9 CPU-minutes.
 
 The test command, which CI runs through .ci/run, is:
 

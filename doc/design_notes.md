@@ -95,7 +95,7 @@ The fix has two parts. Segment 1 of each side is now below the lightest load (0.
 
 ### Wake-up read the quantizer before it was valid
 
-The quantizer's outputs settle 76 to 169 ns after ENA (its bias node charges from the replica's 8 uA, and its gate area is set by the mismatch rows). The controller first read DT at its fourth edge, about 60 ns after ENA, took the all-zero word as a 120 mV droop and multiplied the START code by 1.4 to 2.2 on each clock. The coarse loop now waits ten clocks (200 ns) after loading START.
+The quantizer's outputs settled 76 to 169 ns after ENA in the first build (its bias node charged from the replica's 8 uA, and its gate area is set by the mismatch rows). The drawn quantizer now has a start-up on that node, and its outputs are valid 91 to 124 ns after ENA at the five corners (section Quantizer layout). The controller first read DT at its fourth edge, about 60 ns after ENA, took the all-zero word as a 120 mV droop and multiplied the START code by 1.4 to 2.2 on each clock. The coarse loop now waits ten clocks (200 ns) after loading START.
 
 ### Simulation time
 
@@ -129,7 +129,7 @@ Attempt 3 is the revised async loop (following segments 1 and 2, latched segment
 - False DROOPs at wake-up at ss_cold came from 600 fF on the bias node, which settled in 150 ns, and from a third-replica NMOS of 0.2 um giving 0.5 uA. The cap is now 100 fF and the NMOS 0.5 um.
 - ngspice stopped with "timestep too small" at the hysteresis edges with a 1 ns step limit. The window bench runs at 0.5 ns.
 
-The first cut of the window detector missed its latency (1.1 to 1.5 ns at tt and up to 2.2 ns at ss, window output only) and showed about +-25 mV of threshold spread over six mismatch seeds at tt. Devices of 0.2 um were twice as fast but spread the thresholds by 24 mV sigma at the tap. The section Window detector below gives the present design. The quantizer's step response is 5.8 ns at ss against 5 ns, and its outputs settle up to 169 ns after ENA against the plan's 30 ns.
+The first cut of the window detector missed its latency (1.1 to 1.5 ns at tt and up to 2.2 ns at ss, window output only) and showed about +-25 mV of threshold spread over six mismatch seeds at tt. Devices of 0.2 um were twice as fast but spread the thresholds by 24 mV sigma at the tap. The section Window detector below gives the present design. The quantizer's step response was then 5.8 ns at ss on the schematic against 5 ns, and its outputs settled up to 169 ns after ENA against the plan's 30 ns. The section Quantizer layout gives the present figures of the drawn quantizer.
 
 ### Lock comparator
 
@@ -365,7 +365,7 @@ The runs below are from `signoff run signoff/patrol_rail.toml` on 23 December 20
 
 The coarse loop used to read the quantizer on the clock after each estimate. At light load V_OUT is still moving toward the new code then, and the extracted quantizer reports a crossing 12 ns (tt) to 23 ns (ss_cold) late, so the read still showed the old droop and the next estimate multiplied the code again. At 5 mA and ss_cold the same compounding took the code from 5 to 11 and then 24 units, and gain halving spent the rest of the 0.7 us coming back. The windows armed only at the first lock, so they were still off when the step came.
 
-The controller now holds the code for two settling clocks after every estimate that the window alone caused, in COARSE and on a LOCK exit, and reads neither DT nor UP during them. A segment that is on during a settling clock is estimated at once, because it carries the droop until an estimate counts it. The windows arm at the first clock that reads V_OUT inside the IN range, instead of at the first lock. After wake-up V_OUT stays outside the range until the estimates from START have acted, so the windows are still off while it comes up.
+The controller now holds the code for two settling clocks after every estimate that the window alone caused, in COARSE and on a LOCK exit, and reads neither DT nor UP during them. A segment that is on during a settling clock is estimated at once, because it carries the droop until an estimate counts it. The windows arm at the first clock that reads V_OUT inside the IN range, instead of at the first lock. After wake-up V_OUT stays outside the range until the estimates from START have acted, so the windows are still off while it comes up. Both rules depart from the plan, which reads the quantizer on every coarse clock and arms the windows at the first lock, for the reasons in this section.
 
 One settling clock is not enough. A scratch copy of the controller with one clock, run before the change of tolerances in the whole-circuit decks, read a 30 mV droop at ss_cold and 5 mA 30 ns after the first estimate, although V_OUT had reached 0.99 V 20 ns before, and its second estimate took the code from 11 to 14.3 units and V_OUT to +18 mV. At tt and 0.5 mA V_OUT needs about 40 ns to settle within 2 mV after an estimate (1.072 to 1.032 V after the second estimate of wake-up), so one clock also read it there 20 mV short of its final value, and the loop locked 12 mV low. With two clocks the read comes 50 ns after the estimate edge. At tt the wake-up estimates then go from 1 to 0.75, 0.56 and 0.50 units, and the loop locks at 0.48 units against the 0.47 that the load needs.
 
@@ -384,13 +384,28 @@ The run with the steps 5 ns after the clock edge is the only complete run at tt 
 
 Three cases stay open:
 
-- Four runs stopped with "timestep too small". The previous controller's runs at tt (0.5 to 20 mA) and ss_hot stopped on the 20 mA plateau at 1.596 and 1.776 us. This controller's run at tt stopped at 1.934 us, 9 ns after the load had returned to 0.5 mA, with the bleeder and the async array both on, and the same run with the steps 10 ns after the clock edge (build/ctl/ls_tt_p10) at 1.056 us. The ls_tt figures in the table are the project's measures applied to the first step's plateau of the partial waveforms, and the return has no figure there.
+- Four runs stopped with "timestep too small". The previous controller's runs at tt (0.5 to 20 mA) and ss_hot stopped on the 20 mA plateau at 1.596 and 1.776 us. This controller's run at tt stopped at 1.934 us, 9 ns after the load had returned to 0.5 mA, with the bleeder and the async array both on, and the same run with the steps 10 ns after the clock edge (build/ctl/ls_tt_p10) at 1.056 us. The ls_tt figures in the table are the project's measures applied to the first step's plateau of the partial waveforms, and the return has no figure there. A scratch rerun of ls_tt with gmin = 1e-10 went past 1.934 us, where V_OUT sat at 0.956 V under the bleeder as in the stopped run, and a rerun with a 1 GOhm shunt did too. The whole-circuit decks now set gmin = 1e-10, and the sign-off run shows how many runs still stop. With gmin = 1e-10, `make review-runs` still stopped every ff_cold run at 0.698 us, before the step, where the code had locked at 2 fine units after a bleeder estimate and async segment 1 carried the 0.5 mA load in a 7 ns sawtooth between 0.955 and 1.003 V. Each stop in these runs came as a DROOP window fired async segment 1, with more than a thousand Newton iterations at the last time point, which points at the async path rather than the step control. Scratch reruns of that case with gmin = 1e-9 or with Gear integration passed 0.75 us, but both had left the first run's path at the bleeder event near 0.59 us and never formed the sawtooth, so they do not show a cure.
 - small_release is met in this run, but only because DT[4] fired in time. At 20 mA and ss_hot one fine unit moves V_OUT by about 0.03 mV, so four equal moves in LOCK take the loop back to gain halving, and at the release it was halving at 1/32 unit. V_OUT at +34 mV is below RISE[1] and close to the DT[4] threshold, so the code crawled 1/32 unit a clock until DT[4] fired 220 ns after the release and an estimate brought it back. In the run before the tolerance change V_OUT held near +32 mV, DT[4] never fired and the row read 29.1 mV. A gain sized afresh after four equal steps in gain halving (scratch copy, before the tolerance change) kept the loop cycling at 14 and 20 mA until that run stopped with "timestep too small" at 1.44 us. After eight steps it gave 1.93 mV, but a recovery of 740.6 ns, so neither was kept.
 - steady at ff_cold (build/ctl/steady_ffc) now runs to the end, where the sign-off run stopped with "timestep too small". ripple_light reads 59.5 mV there against 40. From START = 1 the loop needs several estimates at ff_cold, each followed by its two settling clocks, and locks 25 clocks after enable, so V_OUT is still 41 mV high when the window opens at 505 ns. The locked cycle alone is 31.4 mV (0.982 to 1.013 V over eight clocks).
 
+### Review runs
+
+`make review-runs` was run once on 23 December 2026 (schematic with the quantizer extracted, the settling-clock controller, the whole-circuit tolerances above), beside the sign-off run. Its fourteen load steps gave these figures.
+
+| run | droop, mV | overshoot, mV | recovery, ns | CPU s |
+|---|---|---|---|---|
+| tt, 0.5 to 20 mA, steps on the clock edge | 182.8 | 161.5 | 261.5 | 591 |
+| tt, 0.5 to 20 mA, 5 ns after it | stopped at 0.862 us | | | |
+| tt, 0.5 to 20 mA, 10 ns after it | 348.3, missed | 158.7 | 529.1 | 658 |
+| tt, 0.5 to 20 mA, 15 ns after it | 177.6 | 154.2 | 566.6 | 586 |
+| ss_hot, 14 to 20 mA | 51.0 | 32.7 | 280.9 | 441 |
+| ff_cold, nine runs from 0.5 mA (to 20, 12 and 6 mA, four phases) | stopped at 0.698 us | | | |
+
+The 348.3 mV at tt comes from the return to 0.5 mA, not from the step up. With the release 10 ns after the clock edge, V_OUT rose into the RISE windows, the bleeder latched its full rating and held V_OUT down until the next estimate released it, which at that phase came almost a clock later. It is the case of the second review's release rule (the async array and the bleeder may fight for up to one clock) at its worst phase, and it is open with the droop row. Every ff_cold run stopped before its step, at the same point of the light-load plateau (section Settling clocks and early arming), so the releases at ff_cold have no figure. The 20 to 14 mA return at ss_hot came back within 5.4 mV of the earlier mean.
+
 ## Range crossings
 
-`make crossings` runs each block's bench once at three points inside the specification's ranges that the sign-off corners do not cover: ff at 1.1 V and 85 C (ff_hot_low), ff devices with wcs passives at 1.32 V and 0 C (ff_wcs), and ss devices with bcs passives at 1.1 V and 85 C (ss_bcs). ss at 1.1 V and 0 C is the sign-off corner ss_cold. The async block and the whole-circuit benches were not run there. The results of the run of 23 December 2026, schematic with the quantizer extracted:
+`make crossings` runs each block's bench once at three points inside the specification's ranges that the sign-off corners do not cover: ff at 1.1 V and 85 C (ff_hot_low), ff devices with wcs passives at 1.32 V and 0 C (ff_wcs), and ss devices with bcs passives at 1.1 V and 85 C (ss_bcs). ss at 1.1 V and 0 C is the sign-off corner ss_cold. The async block and the whole-circuit benches were not run there. The results of the run of 23 December 2026, schematic with the quantizer extracted, before the quantizer was redrawn (its centre error at the three points is now 2.78, 0.06 and 3.41 mV, from the redrawn quantizer's bench):
 
 | bench | ff_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|
