@@ -388,6 +388,16 @@ Three cases stay open:
 - small_release is met in this run, but only because DT[4] fired in time. At 20 mA and ss_hot one fine unit moves V_OUT by about 0.03 mV, so four equal moves in LOCK take the loop back to gain halving, and at the release it was halving at 1/32 unit. V_OUT at +34 mV is below RISE[1] and close to the DT[4] threshold, so the code crawled 1/32 unit a clock until DT[4] fired 220 ns after the release and an estimate brought it back. In the run before the tolerance change V_OUT held near +32 mV, DT[4] never fired and the row read 29.1 mV. A gain sized afresh after four equal steps in gain halving (scratch copy, before the tolerance change) kept the loop cycling at 14 and 20 mA until that run stopped with "timestep too small" at 1.44 us. After eight steps it gave 1.93 mV, but a recovery of 740.6 ns, so neither was kept.
 - steady at ff_cold (build/ctl/steady_ffc) now runs to the end, where the sign-off run stopped with "timestep too small". ripple_light reads 59.5 mV there against 40. From START = 1 the loop needs several estimates at ff_cold, each followed by its two settling clocks, and locks 25 clocks after enable, so V_OUT is still 41 mV high when the window opens at 505 ns. The locked cycle alone is 31.4 mV (0.982 to 1.013 V over eight clocks).
 
+### Sign-off run after the settling clocks
+
+The sign-off run of 23 December 2026 with the settling clocks and the redrawn quantizer (schematic, quantizer extracted) met ripple_light at tt (20.6 mV), small_release (5.42 mV) and droop at every tt step (at most 182.8 mV), and the 5 to 20 mA steps at ss that ran to the end locked before their step. Its waveforms showed three new faults, each listed in signoff/pending:
+
+- steady at ff_hot: on the 5 mA plateau, at about 1.35 us, an estimate left the code near empty, and the bench's current-source load pulled V_OUT to -0.5 V for about 200 ns, so regulation and load regulation read 956 and 955 mV. The floor that doubles on each floored estimate now waits two settling clocks between doublings when no segment is on, which slows the climb back. The load step bench's source now falls off below about 0.3 V, as a logic block's does, but the steady bench's source does not yet.
+- wakeup at ff_hot: the loop left LOCK at 1.40 us, with 5 mA, and V_OUT ran in a sawtooth with async segment 1 to the end, so V_OUT never settled within 20 mV of its final mean (1150 ns is the bench's lower bound). The runs at ss_cold and ss_hot stopped with "timestep too small".
+- droop at ff_hot on 0.5 to 2 mA read 330 mV and recovery 1040.6 ns, where async segment 1 and the bleeder take turns at 0.5 mA.
+
+The bleeder and async array were also reworked in a branch that shares each segment's gating and cuts the macro from 1541 to 1292 transistors, with every block row still met at the five corners. It was finished after this run started, so it is not in this run and not merged yet.
+
 ### Review runs
 
 `make review-runs` was run once on 23 December 2026 (schematic with the quantizer extracted, the settling-clock controller, the whole-circuit tolerances above), beside the sign-off run. Its fourteen load steps gave these figures.
