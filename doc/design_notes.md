@@ -392,7 +392,7 @@ Three cases stay open:
 
 The sign-off run of 23 December 2026 with the settling clocks and the redrawn quantizer (schematic, quantizer extracted) met ripple_light at tt (20.6 mV), small_release (5.42 mV) and droop at every tt step (at most 182.8 mV), and the 5 to 20 mA steps at ss that ran to the end locked before their step. Its waveforms showed three new faults, each listed in signoff/pending:
 
-- steady at ff_hot: on the 5 mA plateau, at about 1.35 us, an estimate left the code near empty, and the bench's current-source load pulled V_OUT to -0.5 V for about 200 ns, so regulation and load regulation read 956 and 955 mV. The floor that doubles on each floored estimate now waits two settling clocks between doublings when no segment is on, which slows the climb back. The load step bench's source now falls off below about 0.3 V, as a logic block's does, but the steady bench's source does not yet.
+- steady at ff_hot: on the 5 mA plateau, at about 1.35 us, an estimate left the code near empty, and the bench's current-source load pulled V_OUT to -0.5 V for about 200 ns, so regulation and load regulation read 956 and 955 mV. The floor that doubles on each floored estimate now waits two settling clocks between doublings when no segment is on, which can slow the climb back (not yet checked on this waveform). The load step bench's source now falls off below about 0.3 V, as a logic block's does, but the steady bench's source does not yet.
 - wakeup at ff_hot: the loop left LOCK at 1.40 us, with 5 mA, and V_OUT ran in a sawtooth with async segment 1 to the end, so V_OUT never settled within 20 mV of its final mean (1150 ns is the bench's lower bound). The runs at ss_cold and ss_hot stopped with "timestep too small".
 - droop at ff_hot on 0.5 to 2 mA read 330 mV and recovery 1040.6 ns, where async segment 1 and the bleeder take turns at 0.5 mA.
 
