@@ -72,7 +72,7 @@ The project adds rows of its own from the design reviews:
 | window_threshold_mismatch | at most 15 mV | no figure (two samples stopped), missed | tt, 30 samples |
 | window_rise_latency | at most 2 ns | 1.86 ns | ss_hot |
 
-CPU time: in that run a whole-circuit run took 7 to 13 CPU-minutes (load_step 7 to 9, steady 9 to 13, wakeup 2 to 8) against the 5 CPU-minutes planned, and ngspice took about 292 CPU-minutes in all, against the 200 CPU-minutes planned for the whole of CI. .ci/run prints the CPU and wall time of the whole job in its last lines.
+CPU time: in that run, with 6 sign-off cores and other jobs sharing the machine, a whole-circuit run took 7 to 13 CPU-minutes against the 5 CPU-minutes planned. In the CI run of the same commit on a clean clone (8 cores, nothing else running), which gave the same rows, a complete load_step run took up to 7.0 CPU-minutes, steady 5.6 to 8.7 and wakeup 2.1 to 7.5, and the whole job took 248.4 CPU-minutes and 31.9 minutes of wall time (its last lines), against the 200 CPU-minutes planned.
 
 ## Pins
 
