@@ -17,7 +17,7 @@ package controller_pkg;
 
   // Clocks that the coarse loop holds its code after an estimate from the quantizer
   // alone. At light load V_OUT settles over several clocks against 50 pF, and the
-  // extracted quantizer answers 12 ns (tt) to 23 ns (ss_cold) late, so a read on the
+  // extracted quantizer answers 5 ns (tt) to 10 ns (ss_cold) late, so a read on the
   // next clock still sees the old droop and a second estimate compounds the first.
   localparam int SETTLE_CLOCKS = 2;
 

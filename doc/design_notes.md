@@ -363,7 +363,7 @@ The runs below are from `signoff run signoff/patrol_rail.toml` on 23 December 20
 
 ### Settling clocks and early arming
 
-The coarse loop used to read the quantizer on the clock after each estimate. At light load V_OUT is still moving toward the new code then, and the extracted quantizer reports a crossing 12 ns (tt) to 23 ns (ss_cold) late, so the read still showed the old droop and the next estimate multiplied the code again. At 5 mA and ss_cold the same compounding took the code from 5 to 11 and then 24 units, and gain halving spent the rest of the 0.7 us coming back. The windows armed only at the first lock, so they were still off when the step came.
+The coarse loop used to read the quantizer on the clock after each estimate. At light load V_OUT is still moving toward the new code then, and the extracted quantizer, before it was redrawn, reported a crossing 12 ns (tt) to 23 ns (ss_cold) late, so the read still showed the old droop and the next estimate multiplied the code again. At 5 mA and ss_cold the same compounding took the code from 5 to 11 and then 24 units, and gain halving spent the rest of the 0.7 us coming back. The windows armed only at the first lock, so they were still off when the step came.
 
 The controller now holds the code for two settling clocks after every estimate that the window alone caused, in COARSE and on a LOCK exit, and reads neither DT nor UP during them. A segment that is on during a settling clock is estimated at once, because it carries the droop until an estimate counts it. The windows arm at the first clock that reads V_OUT inside the IN range, instead of at the first lock. After wake-up V_OUT stays outside the range until the estimates from START have acted, so the windows are still off while it comes up. Both rules depart from the plan, which reads the quantizer on every coarse clock and arms the windows at the first lock, for the reasons in this section.
 
@@ -394,7 +394,7 @@ The sign-off run of 23 December 2026 with the settling clocks and the redrawn qu
 
 - steady at ff_hot: on the 5 mA plateau, at about 1.35 us, an estimate left the code near empty, and the bench's current-source load pulled V_OUT to -0.5 V for about 200 ns, so regulation and load regulation read 956 and 955 mV. The floor that doubles on each floored estimate now waits two settling clocks between doublings when no segment is on, which can slow the climb back (not yet checked on this waveform). The load step bench's source now falls off below about 0.3 V, as a logic block's does, but the steady bench's source does not yet.
 - wakeup at ff_hot: the loop left LOCK at 1.40 us, with 5 mA, and V_OUT ran in a sawtooth with async segment 1 to the end, so V_OUT never settled within 20 mV of its final mean (1150 ns is the bench's lower bound). The runs at ss_cold and ss_hot stopped with "timestep too small".
-- droop at ff_hot on 0.5 to 2 mA read 330 mV and recovery 1040.6 ns, where async segment 1 and the bleeder take turns at 0.5 mA.
+- droop at ff_hot on 0.5 to 2 mA read 330 mV and recovery 1040.6 ns. Both come from one event 700 ns after the return to 0.5 mA (the CI run's waveform): with the loop locked at 1.002 V and no load change, a sink turned on between clock edges and pulled V_OUT to 0.67 V in 3 ns, the async array answered with about 27 mA, and the two held V_OUT near 0.89 V until an estimate. The bench saves neither RISE nor BLEED, so whether a RISE window or a bleeder latch fired falsely is not known yet.
 
 The bleeder and async array were also reworked in a branch that shares each segment's gating and cuts the macro from 1541 to 1292 transistors, with every block row still met at the five corners. It was finished after this run started, so it is not in this run and not merged yet.
 
