@@ -33,7 +33,11 @@ bload load 0 i = v(profile) * tanh(v(load) / 0.1)
 * less than 2 uA in all.
 * The 0.1 pC charge tolerance keeps the step control off the femtocoulomb gate charges. It
 * saves a quarter of the time and moved async_block's droops at tt by less than 0.5 mV.
-.option reltol=1e-3 rshunt=1e10 gmin=1e-10 method=trap chgtol=1e-13
+* Plain trapezoidal integration rang on the small digital nodes and gave wrong waveforms at
+* the fast corners: at ff_cold V_OUT differed by up to 205 mV from gear at 1e-4, and steady and
+* wakeup at ff_hot showed a collapse and a loss of LOCK that gear and damped trapezoidal
+* integration do not. xmu = 0.4 damps it and stays within 0.3 mV of gear at 1e-4 there.
+.option reltol=1e-3 rshunt=1e10 gmin=1e-10 method=trap xmu=0.4 chgtol=1e-13
 .tran 1n 3.025u 0 2n
 .control
 set wr_singlescale

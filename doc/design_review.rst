@@ -201,4 +201,10 @@ The sign-off runs of the revised loop showed three faults on their waveforms. Th
      - serious
      - 10 GOhm node shunts and gmin = 1e-10 in the whole-circuit decks carried scratch reruns past two such stops. The cause in the async path is not found yet.
      - Every ``load_step`` and ``steady`` run of the sign-off, ``make review-runs``.
-     - open: 11 of 31 whole-circuit runs stopped in the sign-off run of 23 December 2026, listed pending (timestep_stops)
+     - open: 13 of 31 whole-circuit runs stopped in the last sign-off run of 23 December 2026, with damping, listed pending (timestep_stops); the trials are in the design notes, section Trapezoidal ringing and the timestep stops
+   * - 24
+     - Whole circuit, ff_cold, ff_hot. Undamped trapezoidal integration with a 0.1 pC charge tolerance rings on the small digital nodes, and V_OUT at ff_cold differs from gear at 1e-4 by up to 205 mV. The steady collapse and the loss of LOCK at wake-up at ff_hot came from it.
+     - serious
+     - xmu = 0.4 in the whole-circuit decks and async_block, within 0.3 mV of gear at 1e-4 on the same deck.
+     - Scratch reruns against gear at 1e-4 (design notes); every ``load_step``, ``steady`` and ``wakeup`` run of the sign-off.
+     - mended: wakeup met at every corner (worst 563.3 ns at ff_cold) and steady at ff_hot without collapse; small_release (23.81 mV), regulation_tt and quiescent lost their earlier figures, listed pending

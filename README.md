@@ -25,21 +25,21 @@ CLK 50 MHz, RST_N, EN, RANGE[1:0], START[5:0] ───────────�
 
 ## Results
 
-The figures below come from the sign-off run of 23 December 2026 (`signoff run signoff/patrol_rail.toml` in the work tree, 6 cores), after the settling clocks and the redrawn quantizer, in ngspice 45 with the kit's PSP models. Every cell is simulated from its schematic except the quantizer and its ladder, which are simulated from the netlist extracted from the drawn layout. Each row gives the worst corner. "No figure" means that some runs stopped with "timestep too small", and such a row is a miss. Every miss stands in signoff/pending with its reason.
+The figures below come from the last sign-off run of 23 December 2026 (`signoff run signoff/patrol_rail.toml` in the work tree, 8 cores), with damped trapezoidal integration (xmu = 0.4) in the whole-circuit decks, in ngspice 45 with the kit's PSP models. Every cell is simulated from its schematic except the quantizer and its ladder, which are simulated from the netlist extracted from the drawn layout. Each row gives the worst corner. "No figure" means that some runs stopped with "timestep too small", and such a row is a miss. Every miss stands in signoff/pending with its reason.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| regulation_tt | at most 20 mV | 0.4 mV | tt |
-| regulation | at most 20 mV | 956 mV, missed (V_OUT collapsed on the 5 mA plateau) | ff_hot |
-| ripple_light | at most 40 mV | 59.5 mV, missed | ff_cold |
-| ripple_heavy | at most 10 mV | 11.9 mV, missed | ss_cold |
-| load_regulation | at most 20 mV | 955 mV, missed (the same collapse) | ff_hot |
-| quiescent | at most 300 uA | 264.6 uA | tt |
-| droop | at most 200 mV | 330 mV on 0.5 to 2 mA, missed; 9 of 20 runs no figure | ff_hot |
-| overshoot | at most 200 mV | 161.5 mV where measured; 9 of 20 runs no figure | tt |
-| recovery | at most 1000 ns | 1040.6 ns, missed; 9 of 20 runs no figure | ff_hot, 0.5 to 2 mA |
-| recovery_tt (stretch) | at most 600 ns | 261.5 ns | tt, 0.5 to 20 mA |
-| wakeup | at most 1000 ns | no figure at ss_cold and ss_hot, 1150 ns (lower bound) at ff_hot, missed | ff_hot |
+| regulation_tt | at most 20 mV | no figure (steady stopped), missed | tt |
+| regulation | at most 20 mV | 3.1 mV where measured; no figure at tt and ss_hot, missed | ff_cold |
+| ripple_light | at most 40 mV | 241.7 mV, missed | ff_cold |
+| ripple_heavy | at most 10 mV | 22.5 mV, missed | ss_cold |
+| load_regulation | at most 20 mV | 6.65 mV where measured; no figure at tt and ss_hot, missed | ss_cold |
+| quiescent | at most 300 uA | no figure (steady stopped), missed | tt |
+| droop | at most 200 mV | 258.5 mV on 0.5 to 20 mA, missed; 11 of 20 runs no figure | ff_cold |
+| overshoot | at most 200 mV | 177.0 mV where measured; 11 of 20 runs no figure | ff_cold |
+| recovery | at most 1000 ns | 800.4 ns where measured; 11 of 20 runs no figure | ff_cold, 0.5 to 20 mA |
+| recovery_tt (stretch) | at most 600 ns | no figure (two of four tt runs stopped) | tt, 0.5 to 20 mA |
+| wakeup | at most 1000 ns | 563.3 ns | ff_cold |
 | pd_current (stretch) | at most 2 uA | 4.91 uA, missed | ff_hot |
 | bleeder_sink | at least 20 mA | 22.2 mA | ff_hot |
 | bleeder_delay | at most 3 ns | 2.05 ns | ss_hot |
@@ -56,10 +56,10 @@ The project adds rows of its own from the design reviews:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| async_droop | at most 200 mV | 220.2 mV, missed | ss_cold, code frozen |
-| async_overshoot | at most 200 mV | 170.7 mV | ff_hot, code frozen |
+| async_droop | at most 200 mV | 216.4 mV, missed | ss_hot, code frozen |
+| async_overshoot | at most 200 mV | 169.4 mV | ff_cold, code frozen |
 | bleeder_full | at most 3 ns | 2.08 ns | ss_hot |
-| small_release | at most 10 mV | 5.42 mV | ss_hot, 20 to 14 mA |
+| small_release | at most 10 mV | 23.81 mV, missed | ss_hot, 20 to 14 mA |
 | segment_strength | within 20% | -10.0% | ff_hot |
 | async_sink | at least 22 mA | 22.9 mA | ss_hot |
 | async_first, bleed_first | at most 3.5 and 1.2 mA | 3.28 and 1.17 mA | ss_cold, ff_cold |
@@ -72,7 +72,9 @@ The project adds rows of its own from the design reviews:
 | window_threshold_mismatch | at most 15 mV | no figure (two samples stopped), missed | tt, 30 samples |
 | window_rise_latency | at most 2 ns | 1.86 ns | ss_hot |
 
-CPU time: in that run, with 6 sign-off cores and other jobs sharing the machine, a whole-circuit run took 7 to 13 CPU-minutes against the 5 CPU-minutes planned. In the CI run of the same commit on a clean clone (8 cores, nothing else running), which gave the same rows, a complete load_step run took up to 7.0 CPU-minutes, steady 5.6 to 8.7 and wakeup 2.1 to 7.5, and the whole job took 248.4 CPU-minutes and 31.9 minutes of wall time (its last lines), against the 200 CPU-minutes planned.
+CPU time: in that run a complete whole-circuit run took up to 8.9 CPU-minutes (load_step), 8.6 (steady) and 6.0 (wakeup) against the 5 CPU-minutes planned, and the sign-off run of the macro took 221 CPU-minutes and 28 minutes of wall time. The last CI run before damping took 250.7 CPU-minutes against the 200 planned; the CI run of this commit prints its own total in its last lines.
+
+The earlier figures of the same day came from undamped trapezoidal integration, which the design notes (section Trapezoidal ringing and the timestep stops) show to be wrong by up to 205 mV at ff_cold.
 
 ## Pins
 

@@ -413,6 +413,23 @@ The bleeder and async array were also reworked in a branch that shares each segm
 
 The 348.3 mV at tt comes from the return to 0.5 mA, not from the step up. With the release 10 ns after the clock edge, V_OUT rose into the RISE windows, the bleeder latched its full rating and held V_OUT down until the next estimate released it, which at that phase came almost a clock later. It is the case of the second review's release rule (the async array and the bleeder may fight for up to one clock) at its worst phase, and it is open with the droop row. Every ff_cold run stopped before its step, at the same point of the light-load plateau (section Settling clocks and early arming), so the releases at ff_cold have no figure. The 20 to 14 mA return at ss_hot came back within 5.4 mV of the earlier mean.
 
+### Trapezoidal ringing and the timestep stops
+
+Scratch reruns on 23 December 2026 of the sign-off run's ff_cold deck (0.5 to 2 mA, schematic with the quantizer extracted, every node saved, stopped at 0.7 us) found that plain trapezoidal integration gave wrong waveforms. Every small digital node rang from one time point to the next (DROOP1 alternated between -10.7 and +7.7 mV, the lock comparator's reset node between -25 and +22 mV), and the 0.1 pC charge tolerance let the step control pass it. Against gear at 1e-4 with the default charge tolerance as the reference, V_OUT after 0.45 us differed by up to 205 mV with plain trapezoidal integration (it formed the light-load sawtooth of section Settling clocks and early arming and stopped at 0.698 us), and by at most 0.1 mV with gear at 1e-3, with or without the 0.1 pC tolerance, and 0.3 mV with trapezoidal integration damped by xmu = 0.4. Those took 81 and 69 s to 0.7 us, against 275 s for the reference and 272 s for the ringing run. The faults of the sign-off run at ff_hot were of the same kind: scratch reruns of its steady and wakeup decks with xmu = 0.4 read regulation within 1.24 mV and load regulation 3.29 mV (steady, no collapse on the 5 mA plateau), and a wake-up of 310.9 ns in 22 clocks with no loss of LOCK. The wakeup decks at ss_cold and ss_hot, which had stopped, ran to the end with 249.7 and 251.0 ns. The whole-circuit decks and async_block now set xmu = 0.4; the block benches keep gear at 1e-4.
+
+Damping did not end the stops. Of the nine stopped load_step decks rerun with xmu = 0.4, seven still stopped, at other times. Every stop reads "cause unrecorded", which in ngspice means that the node voltages met their tolerance but a device or code model kept reporting non-convergence. Most came 0.3 to 0.8 ns after a falling clock edge, while the lock comparator regenerated, and one as a DT output switched. These scratch trials were made on the 0.5 to 2 mA deck at ff_cold unless named:
+
+| trial | result |
+|---|---|
+| controller input bridges switching at 0.45 and 0.55 VIN instead of VIN/2 | stopped at the same time point, 0.698 us |
+| gear at 1e-3 with the 0.1 pC tolerance | stopped at 0.755 us, in the lock comparator's regeneration |
+| itl4 = 200 | stopped at 0.849 us |
+| every kit rppd resistor replaced by an ideal resistor of the same value | ran to the end at ff_cold; stopped at 0.716 us at ss_cold |
+| only the quantizer's, or only the lock comparator's, rppd resistors replaced | stopped at 0.507 and 0.812 us |
+| XSPICE input limiting lifted (convstep = convabsstep = 100) | the plain trapezoidal deck ran past 0.698 us to its 0.7 us end; with xmu = 0.4 the 0.5 to 2 mA deck stopped later (2.475 us instead of 0.820 us) and the ss_cold deck ran to the end; the deck with ideal quantizer resistors still stopped at 0.507 us |
+
+XSPICE by default limits how far a code model's analog input may move in one Newton iteration (25% of its value or 0.1 V) and reports non-convergence while it limits, without naming a node. The bridges' inputs only feed thresholds, so lifting the limit changes no waveform. A sign-off run with the limit lifted in every whole-circuit deck was stopped after 20 minutes, because 13 runs had already stopped, among them three load steps at tt and steady at four corners, where the run with damping alone had carried steady at ff_hot to its end. The limit was put back. The stops that remain are not explained by any of these trials and stay listed under timestep_stops.
+
 ## Range crossings
 
 `make crossings` runs each block's bench once at three points inside the specification's ranges that the sign-off corners do not cover: ff at 1.1 V and 85 C (ff_hot_low), ff devices with wcs passives at 1.32 V and 0 C (ff_wcs), and ss devices with bcs passives at 1.1 V and 85 C (ss_bcs). ss at 1.1 V and 0 C is the sign-off corner ss_cold. The async block and the whole-circuit benches were not run there. The results of the run of 23 December 2026, schematic with the quantizer extracted, before the quantizer was redrawn (its centre error at the three points is now 2.78, 0.06 and 3.41 mV, from the redrawn quantizer's bench):
