@@ -120,11 +120,10 @@ xprobe_coarse probe_on probe_in probe_coarse 0 coarse_unit
 xprobe_fine probe_on probe_in probe_fine 0 fine_unit
 
 * Trapezoidal integration at 1e-3 with a 0.1 pC charge tolerance, as in the whole-circuit
-* benches, takes 40% less time than gear at 1e-4 and moved the droops at tt by less than 1 mV.
-* Plain trapezoidal integration rang on the small digital nodes and gave wrong waveforms at
-* the fast corners: at ff_cold V_OUT differed by up to 205 mV from gear at 1e-4, and steady and
-* wakeup at ff_hot showed a collapse and a loss of LOCK that gear and damped trapezoidal
-* integration do not. xmu = 0.4 damps it and stays within 0.3 mV of gear at 1e-4 there.
+* benches. Undamped, it took 40% less time than gear at 1e-4 and moved the droops at tt by less
+* than 1 mV here, but it rang in the whole-circuit load step at ff_cold, where V_OUT differed from
+* gear at 1e-4 by up to 205 mV. xmu = 0.4 damps it, as in those benches; this bench was not
+* compared with gear again after the change (async_droop moved from 220.2 to 216.4 mV at ss).
 .option method=trap xmu=0.4 reltol=1e-3 chgtol=1e-13
 .control
 save v(vout) v(str0) v(str1) v(droop1) v(droop2) v(droop3) v(rise1) v(rise2) v(rise3) i(vprobe_coarse) i(vprobe_fine)
