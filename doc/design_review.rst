@@ -33,7 +33,7 @@ First review
      - serious
      - The fine loop moves every second clock. LOCK is left on DT[1]/DT[5] for two clocks or on a latch.
      - ``steady`` at ff_cold and ff_hot, printing ``unlocked_*`` for each plateau. ``controller_tb`` LOCK cases.
-     - fixed: ripple_light is 31.4 mV at ff_cold against 40 mV
+     - open: ripple_light is 241.7 mV at ff_cold against 40 mV; the locked cycle there is 31.3 mV (``signoff sim``, 24 December 2026), but V_OUT then leaves regulation at constant 0.5 mA (finding 25), listed pending
    * - 4
      - A DT or DROOP edge inside a flop's aperture loads a mixed word into the multiplier.
      - serious
@@ -208,3 +208,9 @@ The sign-off runs of the revised loop showed three faults on their waveforms. Th
      - xmu = 0.4 in the whole-circuit decks and async_block, within 0.3 mV of gear at 1e-4 on the same deck.
      - Scratch reruns against gear at 1e-4 (design notes); every ``load_step``, ``steady`` and ``wakeup`` run of the sign-off.
      - mended: wakeup met at every corner (worst 563.3 ns at ff_cold) and steady at ff_hot without collapse; small_release (23.81 mV), regulation_tt and quiescent lost their earlier figures, listed pending
+   * - 25
+     - ff_cold, 0.5 mA, locked, constant load. Bleeder segment 1 latches in one 2 ns time step, inputs at rest; estimates then swing V_OUT from 0.88 to 1.12 V.
+     - serious
+     - None; real or numerical, unknown.
+     - ``steady`` at ff_cold
+     - open, pending

@@ -31,11 +31,11 @@ The figures below come from the last sign-off run of 23 December 2026 (`signoff 
 |---|---|---|---|
 | regulation_tt | at most 20 mV | no figure (steady stopped), missed | tt |
 | regulation | at most 20 mV | 3.1 mV where measured; no figure at tt and ss_hot, missed | ff_cold |
-| ripple_light | at most 40 mV | 241.7 mV, missed | ff_cold |
+| ripple_light | at most 40 mV | 241.7 mV, missed: V_OUT leaves regulation at constant 0.5 mA | ff_cold |
 | ripple_heavy | at most 10 mV | 22.5 mV, missed | ss_cold |
 | load_regulation | at most 20 mV | 6.65 mV where measured; no figure at tt and ss_hot, missed | ss_cold |
 | quiescent | at most 300 uA | no figure (steady stopped), missed | tt |
-| droop | at most 200 mV | 258.5 mV on 0.5 to 20 mA, missed; 11 of 20 runs no figure | ff_cold |
+| droop | at most 200 mV | 258.5 mV after the return from 20 to 0.5 mA at ff_cold (182.5 mV on the step up), missed; 11 of 20 runs no figure | ff_cold |
 | overshoot | at most 200 mV | 177.0 mV where measured; 11 of 20 runs no figure | ff_cold |
 | recovery | at most 1000 ns | 800.4 ns where measured; 11 of 20 runs no figure | ff_cold, 0.5 to 20 mA |
 | recovery_tt (stretch) | at most 600 ns | no figure (two of four tt runs stopped) | tt, 0.5 to 20 mA |
@@ -87,7 +87,7 @@ The earlier figures of the same day came from undamped trapezoidal integration, 
 | CLK | input | 50 MHz clock at VIN levels |
 | RST_N | input | asynchronous active-low reset of the controller, released synchronously |
 | EN | input | high to regulate, low for power-down |
-| RANGE[1:0] | static input | dropout entry V_DO = 0.10, 0.17, 0.25 or 0.32 V. Set it to the lowest entry not below VIN - 1.0 V |
+| RANGE[1:0] | static input | dropout entry V_DO = 0.10, 0.17, 0.25 or 0.32 V. Set it to the lowest entry not below VIN - 1.0 V (0 at 1.10 V, 1 above 1.10 to 1.17 V, 2 above 1.17 to 1.25 V, 3 above 1.25 to 1.32 V). VIN must stay within the span that this rule maps to the chosen entry, because the async and bleeder segments are sized from RANGE at each wake-up, and the coarse loop's estimates take V_DO from it |
 | START[5:0] | static input | coarse code loaded at wake-up, in coarse units (one unit is about 1 mA at tt) |
 
 The analog macro (cells/patrol_rail.sp) and the controller (cells/controller.sp, which wraps the SystemVerilog in rtl/ for d_cosim) meet at COARSE_ON[63:0], FINE_ON[63:0], HOLDA[3:1], CLRB[3:1], SEL[2:0], ENA, ENW and ENS from the controller, and DT[6:0], DROOP[3:1], RISE[3:1], ASYNC[3:1], BLEED[3:1], STR[1:0] and UP from the macro. benches/regulator.sp connects the two with the bench's pin drivers.
