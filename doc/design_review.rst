@@ -209,8 +209,8 @@ The sign-off runs of the revised loop showed three faults on their waveforms. Th
      - Scratch reruns against gear at 1e-4 (design notes); every ``load_step``, ``steady`` and ``wakeup`` run of the sign-off.
      - mended: wakeup met at every corner (worst 563.3 ns at ff_cold) and steady at ff_hot without collapse; small_release (23.81 mV), regulation_tt and quiescent lost their earlier figures, listed pending
    * - 25
-     - ff_cold, 0.5 mA, locked, constant load. Bleeder segment 1 latches in one 2 ns time step, inputs at rest; estimates then swing V_OUT from 0.88 to 1.12 V.
+     - ff_cold, 0.5 mA, locked, constant load. Bleeder segment 1 latches in one 2 ns step, inputs at rest; estimates swing V_OUT 0.88 to 1.12 V.
      - serious
-     - None; real or numerical, unknown.
-     - ``steady`` at ff_cold
+     - None; cause unknown.
+     - ``steady`` at ff_cold, run of 24 December 2026
      - open, pending

@@ -430,6 +430,17 @@ Damping did not end the stops. Of the nine stopped load_step decks rerun with xm
 
 XSPICE by default limits how far a code model's analog input may move in one Newton iteration (25% of its value or 0.1 V) and reports non-convergence while it limits, without naming a node. The bridges' inputs only feed thresholds, so lifting the limit changes no waveform. A sign-off run with the limit lifted in every whole-circuit deck was stopped after 20 minutes, because 13 runs had already stopped, among them three load steps at tt and steady at four corners, where the run with damping alone had carried steady at ff_hot to its end. The limit was put back. The stops that remain are not explained by any of these trials and stay listed under timestep_stops.
 
+### Bleeder latch at constant load
+
+`signoff sim signoff/patrol_rail.toml steady --corner ff_cold` on 24 December 2026 (schematic, quantizer extracted) repeats the sign-off run's 241.71 mV of ripple_light. Two scratch reruns of its deck saved more nodes: one the controller's inputs and both codes, one stopped at 0.92 us with the nodes of bleeder segment 1's latch and of the RISE1 comparator. V_OUT in both is the same as in the bench run at every time point. The waveform shows V_OUT leaving regulation with the 2 kOhm load unchanged:
+
+- The loop locks at 0.585 us and cycles between 0.982 and 1.013 V (31.3 mV).
+- Between 910.7 and 912.7 ns, in one 2 ns time step, bleeder segment 1's latch sets with V_OUT at 0.997 V. RISE1, CLEAR and ENW_B are low at both time points, and the RISE1 comparator's second stage and output gate do not move.
+- The estimate at 925 ns subtracts the bleeder and empties the code (13 fine units to 0). Async segment 1 then chatters at its window between 0.94 and 1.00 V.
+- The estimate at 965 ns counts the chattering segment in full (1 to 39 fine units). V_OUT rises to 1.118 V, and bleeder segment 2 latches at 976 ns and pulls it to 0.876 V at 981 ns, the two ends of the 241.7 mV.
+
+The cause is not found. A NOR latch with its set input low is stable, so either the latch is upset through a path the saved nodes do not show, or the simulator's 2 ns step lands on the latch's other state. No rerun with a shorter step has been made yet, and nothing is changed. ripple_light at ff_cold stays in signoff/pending. The second half follows from how the controller counts today: an async segment that is on at the capture enters the estimate in full, whether V_OUT is beyond its window or the segment only chatters at it (async_counted in rtl/controller.sv).
+
 ## Range crossings
 
 `make crossings` runs each block's bench once at three points inside the specification's ranges that the sign-off corners do not cover: ff at 1.1 V and 85 C (ff_hot_low), ff devices with wcs passives at 1.32 V and 0 C (ff_wcs), and ss devices with bcs passives at 1.1 V and 85 C (ss_bcs). ss at 1.1 V and 0 C is the sign-off corner ss_cold. The async block and the whole-circuit benches were not run there. The results of the run of 23 December 2026, schematic with the quantizer extracted, before the quantizer was redrawn (its centre error at the three points is now 2.78, 0.06 and 3.41 mV, from the redrawn quantizer's bench):
